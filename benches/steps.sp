@@ -48,8 +48,10 @@ rrefp refpd vrefp 200
 rrefn refnd vrefn 200
 
 xbias iref trim0 trim1 trim2 trim3 vbp vbn vbpl vbpc vbnc vbpb vdda 0 locsine_bias
-xtvt vrefp vrefn vcm pos0 pos1 pos2 pos3 neg0 neg1 neg2 neg3 zero0 zero1 zero2 zero3 fxp fxn vbp vbn vdda 0
+xtvt vrefp vrefn vcm pos0 pos1 pos2 pos3 neg0 neg1 neg2 neg3 zero0 zero1 zero2 zero3 fxp fxn vbp vdda 0
 + locsine_tvt
+xmrxp fxp vbn 0 0 sg13_lv_nmos w=7.5u l=1u ng=2 as=2.55p ad=1.425p ps=16.36u pd=8.26u
+xmrxn fxn vbn 0 0 sg13_lv_nmos w=7.5u l=1u ng=2 as=2.55p ad=1.425p ps=16.36u pd=8.26u
 xfold fxp fxn xp xn vcmx vbnc vbpc vbpl vdda 0 locsine_fold
 xcmfb xp xn vcm vcmx vbp vdda 0 locsine_cmfb
 

@@ -1,8 +1,9 @@
 * time-variant input transconductor: four units of 12, 10, 7 and 2 unit cells, 31 in all
 * every unit stays biased; its inputs go to the reference pair, either way round, or to vcm
+* the tail current leaves through outp and outn; the fold stage returns it
 
 .subckt locsine_tvt vrefp vrefn vcm pos0 pos1 pos2 pos3 neg0 neg1 neg2 neg3 zero0 zero1 zero2 zero3
-+ outp outn vbp vbn vdd vss
++ outp outn vbp vdd vss
 
 * input switches of each unit
 xsip0p ip0 pos0 vrefp vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -60,10 +61,6 @@ xmt3n sn3 vbp vdd vdd sg13_lv_pmos w=3.88u l=1u ng=2 as=1.319p ad=0.7372p ps=9.1
 xmp3 outn ip3 sp3 sp3 sg13_lv_pmos w=0.96u l=1u ng=2 as=0.3264p ad=0.1824p ps=3.28u pd=1.72u
 xmn3 outp in3 sn3 sn3 sg13_lv_pmos w=0.96u l=1u ng=2 as=0.3264p ad=0.1824p ps=3.28u pd=1.72u
 xrs3 sp3 sn3 vss rppd w=0.5e-6 l=190e-6
-
-* returns of the 31 cells' tail current
-xmrp outp vbn vss vss sg13_lv_nmos w=7.5u l=1u ng=2 as=2.55p ad=1.425p ps=16.36u pd=8.26u
-xmrn outn vbn vss vss sg13_lv_nmos w=7.5u l=1u ng=2 as=2.55p ad=1.425p ps=16.36u pd=8.26u
 
 * reference decoupling, 2 pF each
 xcdp vrefp vss cap_cmim w=36.5u l=36.5u
