@@ -52,7 +52,27 @@ $(BUILD)/locsine_seq_level4.inc: $(BUILD)/locsine_seq.spice rtl/seq_nodeset.py
 $(BUILD)/locsine_loops.inc: netlist/locsine.spice benches/loops.py | $(BUILD)
 	$(PYTHON) benches/loops.py $< $@
 
-build-all: $(BUILD)/locsine_seq.spice $(BUILD)/locsine_seq_level4.inc $(BUILD)/locsine_loops.inc $(VENV)/bin/python
+# the drawn time-variant transconductor: Magic draws it, then EXTBlock goes over its rppd
+MAGICRC      := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+KLAYOUT_PYTHON ?= $(PYTHON_EXE)
+LAYOUT_GDS   := $(BUILD)/layout/locsine_tvt.gds
+
+layout: $(LAYOUT_GDS)
+
+$(LAYOUT_GDS): layout/tvt.tcl layout/extblock.py
+	mkdir -p $(BUILD)/layout
+	rm -f $(BUILD)/layout/magic.gds
+	cd $(BUILD)/layout && PDK_ROOT=$(PDK_ROOT) TVT_GDS=magic.gds \
+	  magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/tvt.tcl < /dev/null > magic.log 2>&1
+	test -s $(BUILD)/layout/magic.gds || { tail $(BUILD)/layout/magic.log; exit 1; }
+	$(KLAYOUT_PYTHON) layout/extblock.py $(BUILD)/layout/magic.gds $@
+
+# the picture of the layout in doc/
+layout-png: $(LAYOUT_GDS) layout/plot.py
+	$(KLAYOUT_PYTHON) layout/plot.py $(LAYOUT_GDS) doc/tvt_layout.png
+
+build-all: $(BUILD)/locsine_seq.spice $(BUILD)/locsine_seq_level4.inc $(BUILD)/locsine_loops.inc $(VENV)/bin/python \
+	$(LAYOUT_GDS)
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
@@ -71,4 +91,4 @@ tone: build-all
 ac gm op: build-all
 	$(RUN) python benches/blocks.py $@
 
-.PHONY: build-all test tone ac gm op
+.PHONY: build-all test tone ac gm op layout layout-png

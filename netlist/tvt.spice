@@ -66,11 +66,4 @@ xrs3 sp3 sn3 vss rppd w=0.5e-6 l=190e-6
 xcdp vrefp vss cap_cmim w=36.5u l=36.5u
 xcdn vrefn vss cap_cmim w=36.5u l=36.5u
 
-* estimated wiring of the cell array
-cw_outp outp vss 30f
-cw_outn outn vss 30f
-cw_refp vrefp vss 20f
-cw_refn vrefn vss 20f
-cw_vcm vcm vss 20f
-
 .ends locsine_tvt

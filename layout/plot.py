@@ -1,0 +1,17 @@
+"""Draws the locsine_tvt GDS into a PNG with the kit's layer colours."""
+
+import os
+import sys
+
+import klayout.lay as lay
+
+source, target = sys.argv[1:3]
+view = lay.LayoutView()
+view.set_config("background-color", "#ffffff")
+view.set_config("grid-visible", "false")
+view.set_config("text-visible", "false")
+view.load_layout(source, False)
+view.load_layer_props(os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp"))
+view.max_hier()
+view.zoom_fit()
+view.save_image(target, 1400, 500)
