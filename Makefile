@@ -54,7 +54,7 @@ $(BUILD)/locsine_loops.inc: netlist/locsine.spice benches/loops.py | $(BUILD)
 
 # the drawn time-variant transconductor: Magic draws it, then EXTBlock goes over its rppd
 MAGICRC      := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-KLAYOUT_PYTHON ?= $(PYTHON_EXE)
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 LAYOUT_GDS   := $(BUILD)/layout/locsine_tvt.gds
 
 layout: $(LAYOUT_GDS)
@@ -69,7 +69,7 @@ $(LAYOUT_GDS): layout/tvt.tcl layout/extblock.py
 
 # the picture of the layout in doc/
 layout-png: $(LAYOUT_GDS) layout/plot.py
-	$(KLAYOUT_PYTHON) layout/plot.py $(LAYOUT_GDS) doc/tvt_layout.png
+	PDK_ROOT=$(PDK_ROOT) $(KLAYOUT_PYTHON) layout/plot.py $(LAYOUT_GDS) doc/tvt_layout.png
 
 build-all: $(BUILD)/locsine_seq.spice $(BUILD)/locsine_seq_level4.inc $(BUILD)/locsine_loops.inc $(VENV)/bin/python \
 	$(LAYOUT_GDS)

@@ -4,6 +4,12 @@ locsine step levels of the drawn time-variant transconductor, node x loaded as i
 .param level=0 positive=1
 .param on0={level>0} on1={level>1} on2={level>2} on3={level>3}
 
+* the rest of node x, and the bias, from their schematics
+.include ../netlist/bias.spice
+.include ../netlist/gm.spice
+.include ../netlist/fold.spice
+.include ../netlist/cmfb.spice
+
 vdda vdda 0 {vdd}
 vddd vddd 0 {vddd}
 
