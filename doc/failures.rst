@@ -63,3 +63,18 @@ At ss_hot the trim raises every current about 1.75 times (code 13), and the fold
 unit tails lose saturation: Q of the biquad falls to 3.2 (ac record), so the trimmed tone is about
 3 dB low. Wider tails (24 um) and cascodes (32 um), with their bias replicas, moved the DC margins
 from -85 mV to -40 mV, which is not enough. The amplitude row stays open with this figure.
+
+Degeneration segments drawn short
+---------------------------------
+
+The first drawn core gave unit 0 a degeneration of 30 um against the schematic's 31.67 um (LVS of
+`signoff run signoff/locsine_tvt.toml`): segments of 15.835 and 27.145 um came out 15.0 and 27.0 um,
+because Magic reads at most three decimals. The segment lengths are now whole hundredths of a
+micrometre and every coordinate of the script is written with three decimals.
+
+Tail gate line against the pads
+-------------------------------
+
+With gate vias on, the kit's two-finger generator put the tails' metal-2 gate line 0.105 um from
+the pads, a spacing error (M2.b) in the KLayout deck. The gate line stays on metal 1, the vias
+sit over the gates, and the metal-2 landings are 0.74 um by 0.2 um to meet the minimum area (M2.d).
