@@ -1,6 +1,6 @@
 * bench around xdut: sources through their own impedances, 1 pF across the outputs
-* the including deck sets code, vstart, tramp, trst, vcmv, vref, clockon (0 stops the clock)
-* and resetdc (1 starts out of reset)
+* the including deck includes reference.inc (vcmv, vref) and sets code, vstart, tramp, trst,
+* clockon (0 stops the clock) and resetdc (1 starts out of reset)
 
 .param tclk=3.125n tedge=50p
 .param b0={code-2*floor(code/2)} b1={floor(code/2)-2*floor(code/4)}

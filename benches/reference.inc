@@ -1,0 +1,2 @@
+* common mode and reference pair of the benches, 0.4 V and 42.4 mV apart
+.param vcmv=0.40 vref=0.0424
