@@ -1,13 +1,19 @@
 locsine power-up: supply ramp at code 8, tone, sinad, settling and power
 
 .param code=8 vstart=0 tramp=100n trst=110n clockon=1 resetdc=0
-.param vcmv=0.40 vref=0.0424
-.param tone=20e6 tstop=800n
+.param tone=20e6 settle=650n periods=4
+.param tstop={tramp+settle+periods/tone}
 
 .include ../netlist/locsine.spice
+.include reference.inc
 .include stimulus.inc
 
+* the analysed periods start 650 ns, more than 8 time constants of the biquad (2Q/w0), after the ramp
+.csparam tbegin={tramp+settle}
+.csparam tend={tstop}
+
 .option method=gear reltol=5e-4
+.save v(outp) v(outn) v(vdda) v(vddd) i(vdda) i(vddd)
 .tran {1/tone/64} {tstop}
 
 .control
@@ -16,8 +22,8 @@ let points = length(time)
 print points
 
 * power of both supplies over the analysed periods
-meas tran idda avg i(vdda) from=500n to=800n
-meas tran iddd avg i(vddd) from=500n to=800n
+meas tran idda avg i(vdda) from=$&tbegin to=$&tend
+meas tran iddd avg i(vddd) from=$&tbegin to=$&tend
 let power_mw = -(idda*v(vdda)[length(time)-1]+iddd*v(vddd)[length(time)-1])*1e3
 print power_mw
 linearize v(outp) v(outn)
