@@ -71,4 +71,14 @@ tone: build-all
 ac gm op: build-all
 	$(RUN) python benches/blocks.py $@
 
-.PHONY: build-all test tone ac gm op
+# output noise split by device role at each corner's chosen code, recorded in runs/noise.md
+noise: build-all
+	$(RUN) python benches/noise_roles.py
+
+# the tone bench at tt over fixed-seed mismatch samples, recorded in runs/mismatch.md; not part of CI
+MISMATCH_SAMPLES ?= 10
+MISMATCH_JOBS    ?= 2
+mismatch: build-all
+	$(RUN) python benches/mismatch.py $(MISMATCH_SAMPLES) $(MISMATCH_JOBS)
+
+.PHONY: build-all test tone ac gm op noise mismatch
