@@ -1,0 +1,13 @@
+* The cells of bench tone
+.subckt locsine_tvt inp inn outp outn vbp vdd vss
+X0 outn inp sp sp sg13_lv_pmos w=6u l=1u as=2.04p ad=1.14p ps=13.36u pd=6.76u
+X1 outp inn sn sn sg13_lv_pmos w=6u l=1u as=2.04p ad=1.14p ps=13.36u pd=6.76u
+X2 sp sn vss rppd w=0.5e-6 l=30.7e-6
+C0 outp vss 41.3f
+C1 sp vss 2.2f
+.ends locsine_tvt
+
+* locsine_buffer
+.subckt locsine_buffer inp inn outp outn vbpb vdd vss
+xmsp outp vbpb vdd vdd sg13_lv_pmos w=80u l=0.5u ng=16 as=16.7p ad=15.2p ps=96.68u pd=86.08u
+.ends locsine_buffer
