@@ -43,8 +43,7 @@ def main():
     level = 20 * np.log10(np.maximum(bins, 1e-12) / bins[PERIODS])
     frequency = np.arange(bins.size) * TONE / PERIODS / 1e6
     harmonic = (np.arange(bins.size) % PERIODS == 0) & (np.arange(bins.size) > PERIODS)
-    others = level[1:][~harmonic[1:] & (np.arange(1, bins.size) != PERIODS)]
-    print(f"largest bin away from the tone and its harmonics: {others.max():.1f} dBc")
+    print(f"largest bin away from DC, the tone and its harmonics: {result.skirt_dbc:.1f} dBc")
 
     figure, axes = plt.subplots(figsize=(6.4, 3.6), dpi=100)
     axes.vlines(frequency[~harmonic], -140, level[~harmonic], linewidth=1.2, color="tab:blue", label="tone, DC and other bins")

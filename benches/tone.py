@@ -167,6 +167,7 @@ def main():
     print(f"amplitude_error_db = {decibels(tone.vpp):.3f}")
     print(f"thd_db = {tone.thd_db:.2f}")
     print(f"sfdr_db = {tone.sfdr_db:.2f}")
+    print(f"skirt_dbc = {tone.skirt_dbc:.2f}")
     print(f"x_cm_mv = {x_cm * 1e3:.2f}")
     print(f"y_cm_mv = {y_cm * 1e3:.2f}")
 

@@ -19,6 +19,7 @@ class Spectrum:
     thd_db: float
     sfdr_db: float
     sinad_db: float
+    skirt_dbc: float
 
 
 def _count(value, name):
@@ -133,6 +134,11 @@ def analyze(time, samples, frequency, harmonics=range(2, 18)):
     spur = float(others.max())
     residue = float(others.sum())
 
+    # settling and other non-periodic content shows up between the tone's multiples
+    between = others.copy()
+    between[::count] = 0.0
+    skirt = float(between.max())
+
     amplitude = math.sqrt(2.0 * fundamental)
     return Spectrum(
         periods=count,
@@ -141,6 +147,7 @@ def analyze(time, samples, frequency, harmonics=range(2, 18)):
         thd_db=_ratio_db(distortion, fundamental),
         sfdr_db=_ratio_db(fundamental, spur),
         sinad_db=_ratio_db(fundamental, residue),
+        skirt_dbc=_ratio_db(skirt, fundamental),
     )
 
 

@@ -101,6 +101,22 @@ def test_sfdr_non_harmonic_spur():
     assert result.sfdr_db == pytest.approx(40.0, abs=0.01)
 
 
+def test_skirt_leaves_out_dc_and_every_multiple_of_the_tone():
+    result = analyze(*with_spur({1: (1.0, 0.0), 3: (0.01, 0.0), 20: (0.1, 0.0)}, 40, 0.001), TONE, harmonics=[3])
+    assert result.skirt_dbc == pytest.approx(-60.0, abs=0.01)
+    assert result.sfdr_db == pytest.approx(20.0, abs=0.01)
+    clean = analyze(*tone({1: (1.0, 0.0), 2: (0.1, 0.0)}, offset=0.5), TONE)
+    assert clean.skirt_dbc < -200
+
+
+def test_skirt_of_a_decaying_start():
+    time = np.arange(256) / (64 * TONE)
+    settled = analyze(time, np.sin(2 * np.pi * TONE * time), TONE)
+    settling = analyze(time, (1 + 0.01 * np.exp(-time / 80e-9)) * np.sin(2 * np.pi * TONE * time), TONE)
+    assert settled.skirt_dbc < -200
+    assert -60 < settling.skirt_dbc < -50
+
+
 # sinad
 
 def test_sinad_spur_and_harmonic():
