@@ -68,7 +68,7 @@ tone: build-all
 	$(RUN) python benches/plot_tone.py build/signoff/locsine.sim.tone/spec/tone/tt $(BUILD)/tone_spectrum.png
 
 # block benches recorded under runs/
-ac gm op: build-all
+ac gm op crossings: build-all
 	$(RUN) python benches/blocks.py $@
 
-.PHONY: build-all test tone ac gm op
+.PHONY: build-all test tone ac gm op crossings

@@ -1,7 +1,9 @@
-"""Block benches that no row locks: gm (Gu, tuning exponent, HD3), ac (f0 and Q for every code) and
-op (the stack table). Each writes its record to runs/ with the command and date that made it.
+"""Block benches that no row locks: gm (Gu, tuning exponent, HD3), ac (f0 and Q for every code, the
+trimmed code's Q, integrator gains and tone gain), op (the stack table) and crossings (the shortest
+benches at the crossings that the ranges allow). Each writes its record to runs/ with the command
+and date that made it.
 
-    python3 benches/blocks.py ac|gm|op
+    python3 benches/blocks.py ac|gm|op|crossings
 """
 
 import datetime
@@ -18,25 +20,32 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parents[1]
 KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
-TONE = 20e6
-VCM = 0.40
-VREF = 0.0424
 CELLS = ["bias", "gm", "tvt", "fold", "cmfb", "buffer"]
+TONE = 20e6
+WORKERS = 3
 
-# the crossings that the ranges allow beside the locked corners: passives against transistors,
-# and fast transistors hot at the low supply
+# bench inputs: the integrator common mode, and the reference pair for k = GmA/GmD = 31/80 at 200 mVpp
+VCM = 0.40
+VREF = 0.0547
+
+# the trim search refuses a peak at code 0 or 15; the design keeps every peak inside codes 2 to 13
+PEAK_CODES = range(2, 14)
+
+# the crossings that the ranges allow beside the locked corners
 CROSSINGS = [
     {"name": "ss_cold_fastpassives", "process": "ss", "vdd": 1.14, "temp": 0, "res": "bcs", "cap": "bcs"},
-    {"name": "ff_hot_lowsupply", "process": "ff", "vdd": 1.14, "temp": 105, "res": "wcs", "cap": "wcs"},
+    {"name": "ff_hot_slowpassives", "process": "ff", "vdd": 1.14, "temp": 105, "res": "wcs", "cap": "wcs"},
+    {"name": "ss_hot_fastpassives", "process": "ss", "vdd": 1.14, "temp": 105, "res": "bcs", "cap": "bcs"},
 ]
 
-# devices meant to run in triode or switch fully: switches, logic and the cascode-bias replicas
-NOT_SATURATED = re.compile(r"\.(xs\w+|xi[bt]\w+|xmp3|xmn4)$")
+# devices meant to run in triode, switch fully or hold no current: switches, logic, the cascode-bias
+# triode replica, the lead bias resistors and the lead gate capacitors
+NOT_SATURATED = re.compile(r"\.(xs\w+|xi[bt]\w+|xmn6|xmm[pn]|xml[pn])$")
 
 
 def corners(crossings=False):
     limits = tomllib.loads((ROOT / "signoff/locsine.limits.toml").read_text())
-    return limits["corner"] + (CROSSINGS if crossings else [])
+    return CROSSINGS if crossings else limits["corner"]
 
 
 def header(corner):
@@ -52,6 +61,8 @@ def header(corner):
 def simulate(name, deck):
     folder = ROOT / "build/blocks" / name
     folder.mkdir(parents=True, exist_ok=True)
+    for stale in folder.glob("*.txt"):
+        stale.unlink()
     (folder / ".spiceinit").write_text("set num_threads=1\n" + "".join(
         f"osdi {path}\n" for path in sorted((KIT / "libs.tech/ngspice/osdi").glob("*.osdi"))))
     (folder / "deck.sp").write_text(deck)
@@ -66,7 +77,24 @@ def simulate(name, deck):
 
 
 def values(text):
-    return {name: float(value) for name, value in re.findall(r"(?m)^(\w+)\s*=\s*([-+0-9.e]+)\s*$", text)}
+    return {name: float(value) for name, value in re.findall(r"(?m)^(\S+)\s*=\s*([-+0-9.e]+)\s*$", text)}
+
+
+def complex_values(text):
+    return {name: complex(float(real), float(imag))
+            for name, real, imag in re.findall(r"(?m)^(\w+)\s*=\s*([-+0-9.e]+),\s*([-+0-9.e]+)\s*$", text)}
+
+
+def need(found, names, where):
+    missing = [name for name in names if name not in found]
+    if missing:
+        sys.exit(f"{where}: no {', '.join(missing)} in the ngspice output")
+    return [found[name] for name in names]
+
+
+def pool_map(function, jobs):
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        return list(pool.map(function, jobs))
 
 
 # trim pins, supply and ptat reference shared by the block decks
@@ -82,7 +110,7 @@ riref vdda iref 10meg
 """
 
 
-# ac: f0 and Q of the biquad at node y, sequencer outputs held at level 4
+# ac: the biquad with the sequencer outputs held at level 4, one run a code
 
 AC_DECK = """* locsine ac, {name}, code {code}
 {header}
@@ -91,39 +119,119 @@ AC_DECK = """* locsine ac, {name}, code {code}
 {supplies}vddd vddd 0 {{vddd}}
 vvcm vcmd 0 {vcm}
 rvcm vcmd vcm 1k
-vrefp refpd 0 {refp} ac 0.5
-vrefn refnd 0 {refn} ac -0.5
+vrefp refpd 0 {refp} ac {acref}
+vrefn refnd 0 {refn} ac {acrefn}
 rrefp refpd vrefp 200
 rrefn refnd vrefn 200
-xdut vdda 0 vddd trim0 trim1 trim2 trim3 iref vcm vrefp vrefn outp outn cmx cmx cmy cmy locsine_loops
-cload outp outn 1p
+xdut vdda 0 vddd trim0 trim1 trim2 trim3 iref vcm vrefp vrefn outp outn cmx cmx cmy cmy xp xn yp yn locsine_loops
+{hold}cload outp outn 1p
 cloadp outp 0 50f
 cloadn outn 0 50f
+.nodeset v(xp)={vcm} v(xn)={vcm} v(yp)={vcm} v(yn)={vcm} v(xdut.fxp)=0.62 v(xdut.fxn)=0.62
++ v(xdut.fyp)=0.62 v(xdut.fyn)=0.62 v(xdut.xfx.qp)=0.17 v(xdut.xfx.qn)=0.17 v(xdut.xfy.qp)=0.17 v(xdut.xfy.qn)=0.17
++ v(cmx)=0.25 v(cmy)=0.25 v(outp)=0.88 v(outn)=0.88
 .control
-ac dec 200 1meg 200meg
-let h = v(xdut.yp)-v(xdut.yn)
-let mag = abs(h)
-let phase = 180/pi*cph(h)
-meas ac f0 when phase=-90
-meas ac peak find mag when phase=-90
-meas ac low find mag at=1meg
-let q = peak/low
-print q
-.endc
+{control}.endc
 .end
 """
 
+SWEEP = """op
+print v(xp) v(xn) v(yp) v(yn)
+ac dec 200 1meg 200meg
+wrdata ac.txt v(yp)-v(yn)
+ac lin 1 {tone} {tone}
+let out = v(outp)-v(outn)
+let node = v(yp)-v(yn)
+print out node
+"""
+
+# node admittances: the integrator nodes held at their operating point, one pair driven differentially
+HOLD = """vhxp xp 0 dc {xp} ac {ax}
+vhxn xn 0 dc {xn} ac {axn}
+vhyp yp 0 dc {yp} ac {ay}
+vhyn yn 0 dc {yn} ac {ayn}
+"""
+
+ADMITTANCE = """ac lin 1 1k 1k
+let injx = (i(vhxp)-i(vhxn))/2
+let injy = (i(vhyp)-i(vhyn))/2
+print injx injy
+"""
+
+
+def ac_deck(corner, code, hold="", control=SWEEP, reference=True):
+    return AC_DECK.format(name=corner["name"], code=code, header=header(corner), root=ROOT, vcm=VCM,
+                          supplies=SUPPLIES, refp=VCM + VREF / 2, refn=VCM - VREF / 2,
+                          acref=0.5 if reference else 0, acrefn=-0.5 if reference else 0,
+                          hold=hold, control=control.format(tone=TONE))
+
+
+def ac_point(job):
+    corner, code = job
+    folder, text = simulate(f"ac_{corner['name']}_{code}", ac_deck(corner, code))
+    found = values(text)
+    nodes = dict(zip(("xp", "xn", "yp", "yn"), need(found, ["v(xp)", "v(xn)", "v(yp)", "v(yn)"], folder)))
+    out, node = need(complex_values(text), ["out", "node"], folder)
+    data = np.loadtxt(folder / "ac.txt")
+    frequency, magnitude = data[:, 0], np.hypot(data[:, 1], data[:, 2])
+    peak = int(np.argmax(magnitude))
+    if not 0 < peak < magnitude.size - 1:
+        sys.exit(f"{folder}: the response peaks at the edge of the sweep")
+    # parabola through the three points around the peak, on a log frequency axis
+    low, mid, high = np.log(magnitude[peak - 1:peak + 2])
+    shift = 0.5 * (low - high) / (low - 2 * mid + high)
+    step = math.log(frequency[peak + 1] / frequency[peak])
+    f0 = frequency[peak] * math.exp(shift * step)
+    top = math.exp(mid - 0.25 * (low - high) * shift)
+    return {"code": code, "f0": f0, "q": top / magnitude[0], "out": abs(out), "node": abs(node),
+            "nodes": nodes, "cm_x": (nodes["xp"] + nodes["xn"]) / 2, "cm_y": (nodes["yp"] + nodes["yn"]) / 2}
+
+
+def admittances(corner, point):
+    """Injected current per differential volt, at 1 kHz, with the other node pair held."""
+    found = {}
+    for driven in "xy":
+        hold = HOLD.format(**point["nodes"], ax=0.5 * (driven == "x"), axn=-0.5 * (driven == "x"),
+                           ay=0.5 * (driven == "y"), ayn=-0.5 * (driven == "y"))
+        folder, text = simulate(f"adm_{corner['name']}_{driven}", ac_deck(corner, point["code"], hold, ADMITTANCE, False))
+        injx, injy = need(complex_values(text), ["injx", "injy"], folder)
+        found[driven] = (injx.real, injy.real)
+    (yxx, yyx), (yxy, yyy) = found["x"], found["y"]
+    gmc, gmd = yyx, -yxy
+    # damping gmb is 2 of the 10 units of gmc; the rest of the x-node conductance is loss
+    loss_x, loss_y = -yxx - gmc / 5, -yyy
+    return {"gmc": gmc, "gmd": gmd, "gain_x": gmd / loss_x, "gain_y": gmc / loss_y}
+
 
 def ac_sweep(corner):
-    rows = []
+    rows = pool_map(ac_point, [(corner, code) for code in range(16)])
+    trimmed = max(rows, key=lambda row: row["out"])
+    return rows, trimmed, admittances(corner, trimmed)
+
+
+def ac_lines(sweeps):
+    lines = ["f0 (MHz) and Q of the biquad at node y for every code, schematic, sequencer outputs held at",
+             f"level 4, reference pair {VREF * 1e3:.1f} mV, vcm {VCM:.2f} V. Q is the peak over the response at 1 MHz.", "",
+             "| code | " + " | ".join(f"{name} f0 | {name} Q" for name in sweeps) + " |",
+             "|---|" + "---|---|" * len(sweeps)]
     for code in range(16):
-        deck = AC_DECK.format(name=corner["name"], code=code, header=header(corner), root=ROOT, vcm=VCM, supplies=SUPPLIES,
-                              refp=VCM + VREF / 2, refn=VCM - VREF / 2)
-        _, text = simulate(f"ac_{corner['name']}_{code}", deck)
-        found = values(text)
-        rows.append((code, found["f0"], found["q"]))
-    trimmed = min(rows, key=lambda row: abs(math.log(row[1] / TONE)))[0]
-    return rows, trimmed
+        lines.append(f"| {code} | " + " | ".join(f"{rows[code]['f0'] / 1e6:.2f} | {rows[code]['q']:.3f}"
+                                                  for rows, _, _ in sweeps.values()) + " |")
+    lines += ["", "The trimmed code is the amplitude peak at 20 MHz at the buffer output, as the trim search",
+              "finds it. Tone gain is the 20 MHz output over the reference pair's differential voltage; the",
+              "buffer gain is the output over node y. Integrator gain is Gm over the node's loss conductance",
+              "at 1 kHz (gmc over y's, gmd over x's less the damping units). Common mode is each node pair's",
+              "operating point against vcm.", "",
+              "| corner | trimmed code | inside 2 to 13 | f0 (MHz) | Q | Q error (%) | tone gain | buffer gain "
+              "| gain x | gain y | x cm (mV) | y cm (mV) |",
+              "|---|---|---|---|---|---|---|---|---|---|---|---|"]
+    for name, (rows, trimmed, found) in sweeps.items():
+        lines.append(f"| {name} | {trimmed['code']} | {'yes' if trimmed['code'] in PEAK_CODES else 'NO'} "
+                     f"| {trimmed['f0'] / 1e6:.2f} | {trimmed['q']:.3f} | {100 * (trimmed['q'] / 5 - 1):+.1f} "
+                     f"| {trimmed['out']:.3f} | {trimmed['out'] / trimmed['node']:.3f} "
+                     f"| {found['gain_x']:.0f} | {found['gain_y']:.0f} "
+                     f"| {1e3 * (trimmed['cm_x'] - VCM):+.1f} | {1e3 * (trimmed['cm_y'] - VCM):+.1f} |")
+    return lines
 
 
 # gm: one unit with its bias, outputs held at the fold-node voltage, dc sweep of the input
@@ -131,12 +239,13 @@ def ac_sweep(corner):
 GM_DECK = """* locsine gm unit, {name}, code {code}
 {header}
 .param code={code}
-{supplies}xbias iref trim0 trim1 trim2 trim3 vbp vbn vbpl vbpc vbnc vbpb vdda 0 locsine_bias
+{supplies}vvcm vcm 0 {vcm}
+xbias iref trim0 trim1 trim2 trim3 vcm vbp vbr vbps vbcg vbnc vbnb vbpt vbpb vdda 0 locsine_bias
 vin inp 0 {vcm}
 ein inn 0 vol='{twice}-v(inp)'
-xgm inp inn outp outn vbp vbn vdda 0 locsine_gm
-vop outp 0 0.18
-von outn 0 0.18
+xgm inp inn outp outn vbp vdda 0 locsine_gm
+vop outp 0 0.63
+von outn 0 0.63
 .control
 dc vin {low} {high} 0.002
 wrdata gm.txt i(vop)-i(von)
@@ -148,9 +257,10 @@ print tail
 """
 
 
-def gm_point(corner, code):
-    deck = GM_DECK.format(name=corner["name"], code=code, header=header(corner), vcm=VCM, twice=2 * VCM, supplies=SUPPLIES,
-                          low=VCM - 0.1, high=VCM + 0.1)
+def gm_point(job):
+    corner, code = job
+    deck = GM_DECK.format(name=corner["name"], code=code, header=header(corner), vcm=VCM, twice=2 * VCM,
+                          supplies=SUPPLIES, low=VCM - 0.1, high=VCM + 0.1)
     folder, text = simulate(f"gm_{corner['name']}_{code}", deck)
     data = np.loadtxt(folder / "gm.txt")
     differential = 2 * (data[:, 0] - VCM)
@@ -160,7 +270,26 @@ def gm_point(corner, code):
     phase = np.linspace(0, 2 * np.pi, 256, endpoint=False)
     wave = np.interp(0.112 * np.sin(phase), differential, current)
     spectrum = np.abs(np.fft.rfft(wave))
-    return abs(unit), abs(values(text)["tail"]), 20 * math.log10(spectrum[3] / spectrum[1])
+    (tail,) = need(values(text), ["tail"], folder)
+    return abs(unit), abs(tail), 20 * math.log10(spectrum[3] / spectrum[1])
+
+
+def gm_lines(places, sweeps):
+    jobs = [(corner, code) for corner in places
+            for code in sorted({max(sweeps[corner["name"]][1]["code"] + step, 0) for step in (-1, 0, 1)} & set(range(16)))]
+    points = dict(zip([(corner["name"], code) for corner, code in jobs], pool_map(gm_point, jobs)))
+    lines = ["One unit transconductor (8 cells) with the bias block, outputs held at 0.63 V, schematic. Gu is",
+             "the current into one output per volt of differential input; alpha = d ln Gu / d ln I between",
+             "neighbouring codes; HD3 at 112 mV peak differential input.", "",
+             "| corner | trimmed code | tail (uA) | Gu (uS) | alpha | HD3 (dB) |", "|---|---|---|---|---|---|"]
+    for corner in places:
+        code = sweeps[corner["name"]][1]["code"]
+        unit, tail, hd3 = points[(corner["name"], code)]
+        after, tail_after, _ = points[(corner["name"], min(code + 1, 15))]
+        before, tail_before, _ = points[(corner["name"], max(code - 1, 0))]
+        alpha = math.log(after / before) / math.log(tail_after / tail_before)
+        lines.append(f"| {corner['name']} | {code} | {tail * 1e6:.2f} | {unit * 1e6:.2f} | {alpha:.3f} | {hd3:.1f} |")
+    return lines
 
 
 # op: every device's margin beyond vdss over the settled periods of a whole-circuit transient
@@ -171,9 +300,10 @@ OP_DECK = """* locsine stack table, {name}, code {code}
 .include {stdcells}
 .param code={code} vstart={{vdd}} tramp=1n trst=2n clockon=1 resetdc=0 vcmv={vcm} vref={vref}
 .include {root}/benches/stimulus.inc
+{nodeset}
 .option method=gear reltol=1e-3
 .save {saves}
-.tran 0.5n 600n
+.tran 0.5n {stop}
 .control
 run
 linearize {saves}
@@ -181,6 +311,7 @@ wrdata margins.txt {saves}
 .endc
 .end
 """
+OP_START, OP_STOP = 500e-9, 700e-9
 
 
 def devices():
@@ -204,21 +335,51 @@ def devices():
     return found
 
 
-def op_table(corner, code):
+def analog_nodeset(corner, code):
+    """Every analog node of the macro from the operating point with the sequencer outputs held,
+    as a .nodeset for the whole-circuit transient, whose own operating point can fail to converge."""
+    folder, text = simulate(f"opstart_{corner['name']}", ac_deck(corner, code, control="op\nprint all\n"))
+    found = re.findall(r"(?m)^(xdut\.\S+|[xy][pn])\s*=\s*([-+0-9.e]+)\s*$", text)
+    nodes = [(name if name.startswith("xdut.") else f"xdut.{name}", float(value)) for name, value in found
+             if not re.search(r"#|\.(pos|neg|zero)\d$", name)]
+    if len(nodes) < 50:
+        sys.exit(f"{folder}: only {len(nodes)} analog nodes in the operating point")
+    settings = [f"v({name})={value:.4f}" for name, value in nodes]
+    return ".nodeset " + "\n+ ".join(" ".join(settings[start:start + 6]) for start in range(0, len(settings), 6))
+
+
+def op_table(job):
+    corner, code = job
     mos = devices()
     saves = " ".join(f"@n.{path}.n{model}[{item}]" for path, model in mos for item in ("vds", "vdss"))
     deck = OP_DECK.format(name=corner["name"], code=code, header=header(corner), root=ROOT, vcm=VCM, vref=VREF,
-                          stdcells=KIT / "libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice", saves=saves)
+                          stdcells=KIT / "libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice", saves=saves,
+                          stop=f"{OP_STOP:g}", nodeset=analog_nodeset(corner, code))
     folder, _ = simulate(f"op_{corner['name']}", deck)
     data = np.loadtxt(folder / "margins.txt")
-    time = data[:, 0]
-    settled = time >= 400e-9
+    if data.ndim != 2 or data.shape[1] != 4 * len(mos) or data[-1, 0] < OP_STOP * 0.999:
+        sys.exit(f"{folder}: margins.txt does not hold every device over the whole run")
+    settled = data[:, 0] >= OP_START
     rows = []
     for index, (path, _) in enumerate(mos):
         vds = np.abs(data[settled, 4 * index + 1])
         vdss = np.abs(data[settled, 4 * index + 3])
         rows.append((float(np.min(vds - vdss)), path))
     return sorted(rows)
+
+
+def op_lines(jobs, tables):
+    lines = [f"Least margin vds - vdss of each device over {OP_START * 1e9:.0f} to {OP_STOP * 1e9:.0f} ns of a "
+             "whole-circuit transient at the", "corner's trimmed code (schematic, sequencer running, reference pair "
+             f"{VREF * 1e3:.1f} mV), so the signal peaks", "are included. The aim is 50 mV. Switches, logic, the "
+             "cascode-bias triode replica, the lead bias resistors and", "the lead gate capacitors are left out.", ""]
+    for (corner, code), rows in zip(jobs, tables):
+        held = [(margin, path) for margin, path in rows if not NOT_SATURATED.search(path)]
+        short = [row for row in held if row[0] < 0.05]
+        lines += [f"## {corner['name']} (code {code})", "",
+                  f"{len(short)} of {len(held)} devices below 50 mV.", "", "| device | margin (mV) |", "|---|---|"]
+        lines += [f"| {path} | {margin * 1e3:.1f} |" for margin, path in held[:max(len(short), 5)]] + [""]
+    return lines
 
 
 def record(name, lines):
@@ -231,55 +392,32 @@ def record(name, lines):
 
 def main():
     what = sys.argv[1] if len(sys.argv) == 2 else ""
-    if what not in ("ac", "gm", "op"):
+    if what not in ("ac", "gm", "op", "crossings"):
         sys.exit(__doc__)
     subprocess.run(["make", "-s", "build/locsine_loops.inc", "build/locsine_seq.spice"], cwd=ROOT, check=True)
-    places = corners(crossings=what == "op")
-    with ThreadPoolExecutor(max_workers=os.cpu_count()) as pool:
-        sweeps = dict(zip([corner["name"] for corner in places], pool.map(ac_sweep, places)))
+    places = corners(crossings=what == "crossings")
+    sweeps = {corner["name"]: ac_sweep(corner) for corner in places}
 
     if what == "ac":
-        lines = ["f0 (MHz) and Q of the biquad at node y, schematic, sequencer outputs held at level 4.",
-                 "The trimmed code is the one whose f0 lies nearest the 20 MHz tone.", "",
-                 "| code | " + " | ".join(f"{name} f0 | {name} Q" for name in sweeps) + " |",
-                 "|---|" + "---|---|" * len(sweeps)]
-        for code in range(16):
-            lines.append(f"| {code} | " + " | ".join(f"{rows[code][1] / 1e6:.2f} | {rows[code][2]:.2f}"
-                                                      for rows, _ in sweeps.values()) + " |")
-        lines += ["", "| corner | trimmed code |", "|---|---|"] + [f"| {name} | {trimmed} |" for name, (_, trimmed) in sweeps.items()]
-        record("ac", lines)
+        record("ac", ac_lines(sweeps))
 
     if what == "gm":
-        jobs = [(corner, code) for corner in places for code in range(16)]
-        with ThreadPoolExecutor(max_workers=os.cpu_count()) as pool:
-            points = dict(zip([(corner["name"], code) for corner, code in jobs], pool.map(lambda job: gm_point(*job), jobs)))
-        lines = ["One unit transconductor with the bias block, outputs held at 0.18 V, schematic. Gu is the",
-                 "current into one output per volt of differential input; alpha = d ln Gu / d ln I between",
-                 "neighbouring codes; HD3 at 112 mV peak differential input.", "",
-                 "| corner | trimmed code | tail (uA) | Gu (uS) | alpha | HD3 (dB) |", "|---|---|---|---|---|---|"]
-        for corner in places:
-            code = sweeps[corner["name"]][1]
-            unit, tail, hd3 = points[(corner["name"], code)]
-            after, tail_after, _ = points[(corner["name"], min(code + 1, 15))]
-            before, tail_before, _ = points[(corner["name"], max(code - 1, 0))]
-            alpha = math.log(after / before) / math.log(tail_after / tail_before)
-            lines.append(f"| {corner['name']} | {code} | {tail * 1e6:.2f} | {unit * 1e6:.2f} | {alpha:.3f} | {hd3:.1f} |")
-        record("gm", lines)
+        record("gm", gm_lines(places, sweeps))
+
+    if what in ("op", "crossings"):
+        jobs = [(corner, sweeps[corner["name"]][1]["code"]) for corner in places]
+        tables = pool_map(op_table, jobs)
 
     if what == "op":
-        jobs = [(corner, sweeps[corner["name"]][1]) for corner in places]
-        with ThreadPoolExecutor(max_workers=os.cpu_count()) as pool:
-            tables = list(pool.map(lambda job: op_table(*job), jobs))
-        lines = ["Least margin vds - vdss of each device over 400 to 600 ns of a whole-circuit transient at its",
-                 "trimmed code (schematic, sequencer running). The plan asks for 50 mV at the signal peaks.",
-                 "Switches, logic and the two cascode-bias replicas run in triode by design and are left out.", ""]
-        for (corner, code), rows in zip(jobs, tables):
-            held = [(margin, path) for margin, path in rows if not NOT_SATURATED.search(path)]
-            short = [row for row in held if row[0] < 0.05]
-            lines += [f"## {corner['name']} (code {code})", "",
-                      f"{len(short)} of {len(held)} devices below 50 mV.", "", "| device | margin (mV) |", "|---|---|"]
-            lines += [f"| {path} | {margin * 1e3:.1f} |" for margin, path in held[:max(len(short), 5)]] + [""]
-        record("op", lines)
+        record("op", op_lines(jobs, tables))
+
+    if what == "crossings":
+        lines = ["The shortest block benches at the crossings that the ranges allow: slow transistors cold with",
+                 "fast passives, fast transistors hot at 1.14 V with slow passives, slow transistors hot with fast",
+                 "passives. Schematic.", "", "## ac", ""] + ac_lines(sweeps)[-(len(places) + 3):]
+        lines += ["", "## gm", ""] + gm_lines(places, sweeps)[-(len(places) + 2):]
+        lines += ["", "## op", ""] + op_lines(jobs, tables)[5:]
+        record("crossings", lines)
 
 
 if __name__ == "__main__":

@@ -1,6 +1,6 @@
 locsine common-mode loops: loop gain of each, broken at its cmfb output, at every code the trim can choose
 
-.param code=8 held=4 vcmv=0.40 vref=0.0424
+.param code=8 held=4 vcmv=0.40 vref=0.0547
 .param ax=0 bx=0 ay=0 by=0
 
 .include ../build/locsine_loops.inc
@@ -25,7 +25,7 @@ vrefp refpd 0 {vcmv+vref/2}
 vrefn refnd 0 {vcmv-vref/2}
 rrefp refpd vrefp 200
 rrefn refnd vrefn 200
-xdut vdda 0 vddd trim0 trim1 trim2 trim3 iref vcm vrefp vrefn outp outn cmx vcmx cmy vcmy locsine_loops
+xdut vdda 0 vddd trim0 trim1 trim2 trim3 iref vcm vrefp vrefn outp outn cmx vcmx cmy vcmy xp xn yp yn locsine_loops
 cload outp outn 1p
 cloadp outp 0 50f
 cloadn outn 0 50f

@@ -1,6 +1,6 @@
 locsine step levels: time-variant transconductor and its fold stage in each held state
 
-.param code=8 vcmv=0.40 vref=0.0424
+.param code=8 vcmv=0.40 vref=0.0547
 .param level=0 positive=1
 .param on0={level>0} on1={level>1} on2={level>2} on3={level>3}
 
@@ -47,13 +47,31 @@ vrefn refnd 0 {vcmv-vref/2}
 rrefp refpd vrefp 200
 rrefn refnd vrefn 200
 
-xbias iref trim0 trim1 trim2 trim3 vbp vbn vbpl vbpc vbnc vbpb vdda 0 locsine_bias
+xbias iref trim0 trim1 trim2 trim3 vcm vbp vbr vbps vbcg vbnc vbnb vbpt vbpb vdda 0 locsine_bias
 xtvt vrefp vrefn vcm pos0 pos1 pos2 pos3 neg0 neg1 neg2 neg3 zero0 zero1 zero2 zero3 fxp fxn vbp vdda 0
 + locsine_tvt
-xmrxp fxp vbn 0 0 sg13_lv_nmos w=7.5u l=1u ng=2 as=2.55p ad=1.425p ps=16.36u pd=8.26u
-xmrxn fxn vbn 0 0 sg13_lv_nmos w=7.5u l=1u ng=2 as=2.55p ad=1.425p ps=16.36u pd=8.26u
-xfold fxp fxn xp xn vcmx vbnc vbpc vbpl vdda 0 locsine_fold
-xcmfb xp xn vcm vcmx vbp vdda 0 locsine_cmfb
+
+* the other units on node x, inputs at vcm, carry their share of the fold node's current
+xgb0 vcmd vcmd fxp fxn vbp vdda 0 locsine_gm
+xgb1 vcmd vcmd fxp fxn vbp vdda 0 locsine_gm
+xgd0 vcmd vcmd fxp fxn vbp vdda 0 locsine_gm
+xgd1 vcmd vcmd fxp fxn vbp vdda 0 locsine_gm
+xgd2 vcmd vcmd fxp fxn vbp vdda 0 locsine_gm
+xgd3 vcmd vcmd fxp fxn vbp vdda 0 locsine_gm
+xgd4 vcmd vcmd fxp fxn vbp vdda 0 locsine_gm
+xgd5 vcmd vcmd fxp fxn vbp vdda 0 locsine_gm
+xgd6 vcmd vcmd fxp fxn vbp vdda 0 locsine_gm
+xgd7 vcmd vcmd fxp fxn vbp vdda 0 locsine_gm
+xgd8 vcmd vcmd fxp fxn vbp vdda 0 locsine_gm
+xgd9 vcmd vcmd fxp fxn vbp vdda 0 locsine_gm
+
+* return, fold stage and common-mode loop of node x
+xmrxp fxp vbr rxp 0 sg13_lv_nmos w=40u l=2u ng=8 as=9.1p ad=7.6p ps=53.64u pd=43.04u
+xmrxn fxn vbr rxn 0 sg13_lv_nmos w=40u l=2u ng=8 as=9.1p ad=7.6p ps=53.64u pd=43.04u
+xrrxp rxp 0 0 rppd w=1e-6 l=13e-6
+xrrxn rxn 0 0 rppd w=1e-6 l=13e-6
+xfold fxp fxn xp xn vcmd vcmd vcmx vbps vbcg vbnc vbnb vdda 0 locsine_fold
+xcmfb xp xn vcm vcmx vbpt vbnb vdda 0 locsine_cmfb
 
 * integrator nodes held at vcm; the sources measure the step current
 vxp xp vcmd 0

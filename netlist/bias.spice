@@ -1,22 +1,19 @@
-* 4-bit tuning bias: segments swap between the input and output side of one mirror
-* iu = iin * (17 + code) / (32 - code); every transconductor follows vbp and vbn
+* bias: 4-bit tuning mirror for every transconductor and return, ptat currents for the fold stages,
+* common-mode loops and buffer
+* iu = iin * (14 + code) / (29 - code)
 
-.subckt locsine_bias iref trim0 trim1 trim2 trim3 vbp vbn vbpl vbpc vbnc vbpb vdd vss
+.subckt locsine_bias iref trim0 trim1 trim2 trim3 vcm vbp vbr vbps vbcg vbnc vbnb vbpt vbpb vdd vss
 
 * reference input and its copies
-xmref iref iref vss vss sg13_lv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xmcopy pa iref vss vss sg13_lv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmref iref iref vss vss sg13_lv_nmos w=8u l=4u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u
+xmcopy pa iref vss vss sg13_lv_nmos w=8u l=4u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u
 xmpa pa pa vdd vdd sg13_lv_pmos w=5u l=2u as=1.7p ad=1.7p ps=10.68u pd=10.68u
 xmpin din pa vdd vdd sg13_lv_pmos w=5u l=2u as=1.7p ad=1.7p ps=10.68u pd=10.68u
 
-* untrimmed buffer bias, 10 uA into a 1:12 pmos diode
-xmcbuf vbpb iref vss vss sg13_lv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xmpbuf vbpb vbpb vdd vdd sg13_lv_pmos w=6.67u l=0.5u as=2.268p ad=2.268p ps=14.02u pd=14.02u
-
-* fixed halves of the mirror, 17 units of 1u/4u each: N0 = 24.5 holds each code's f0 step near 4%
-* and lets codes 1 to 14 span the corners
-xmin din din vss vss sg13_lv_nmos w=17u l=4u ng=17 as=3.38p ad=3.38p ps=24.76u pd=24.76u
-xmout vbp din vss vss sg13_lv_nmos w=17u l=4u ng=17 as=3.38p ad=3.38p ps=24.76u pd=24.76u
+* fixed halves of the mirror, 14 units of 1u/4u each: N0 = 21.5 keeps each code's f0 step under 4%
+* and lets codes 2 to 13 span the corners
+xmin din din vss vss sg13_lv_nmos w=14u l=4u ng=14 as=2.96p ad=2.66p ps=21.92u pd=19.32u
+xmout vbp din vss vss sg13_lv_nmos w=14u l=4u ng=14 as=2.96p ad=2.66p ps=21.92u pd=19.32u
 
 * segments of 1, 2, 4 and 8 units
 xmseg0 s0 din vss vss sg13_lv_nmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -52,25 +49,43 @@ xib3n tb3 trim3 vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u
 xit3p t3 tb3 vdd vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xit3n t3 tb3 vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
-* iu into the master tail diode; gm tails are 24u of this 40u
-xmp0 vbp vbp vdd vdd sg13_lv_pmos w=40u l=1u ng=8 as=9.1p ad=7.6p ps=53.64u pd=43.04u
+* iu into the master tail diode, 30 cells; a unit's tail of 8 cells carries 4/15 of iu
+xmp0 vbp vbp vdd vdd sg13_lv_pmos w=58.2u l=1u ng=30 as=11.64p ad=11.06p ps=74.08u pd=69.6u
 
-* return bias: iu into an nmos diode 5/3 of each return
-xmp1 vbn vbp vdd vdd sg13_lv_pmos w=40u l=1u ng=8 as=9.1p ad=7.6p ps=53.64u pd=43.04u
-xmn1 vbn vbn vss vss sg13_lv_nmos w=5u l=1u as=1.7p ad=1.7p ps=10.68u pd=10.68u
+* return bias: 16 cells of tail current into one finger of a return with eight times its resistor
+xmp1 vbr vbp vdd vdd sg13_lv_pmos w=31.04u l=1u ng=16 as=6.48p ad=5.898p ps=41.6u pd=37.12u
+xmn1 vbr vbr rr vss sg13_lv_nmos w=5u l=2u as=1.7p ad=1.7p ps=10.68u pd=10.68u
+xrr rr vss vss rppd w=1e-6 l=104e-6
 
-* fold load bias, a tenth-size load replica
-xmn2 vbpl vbn vss vss sg13_lv_nmos w=3u l=1u as=1.02p ad=1.02p ps=6.68u pd=6.68u
-xmp2 vbpl vbpl vdd vdd sg13_lv_pmos w=2.4u l=1u as=0.816p ad=0.816p ps=5.48u pd=5.48u
+* ptat diode, 10 uA in fingers of 1.25 uA, for the pull-down, cascode and common-mode bias
+xmc2 vbpt iref vss vss sg13_lv_nmos w=8u l=4u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u
+xmpt vbpt vbpt vdd vdd sg13_lv_pmos w=16u l=2u ng=8 as=3.64p ad=3.04p ps=23.64u pd=19.04u
 
-* load cascode gate: triode and diode replicas hold the loads just out of triode
-xmn3 vbpc vbn vss vss sg13_lv_nmos w=3u l=1u as=1.02p ad=1.02p ps=6.68u pd=6.68u
-xmp3 kp vbpc vdd vdd sg13_lv_pmos w=0.65u l=1u as=0.221p ad=0.221p ps=1.98u pd=1.98u
-xmp3c vbpc vbpc kp vdd sg13_lv_pmos w=1.6u l=0.3u as=0.544p ad=0.544p ps=3.88u pd=3.88u
+* fold source bias: two fingers of a source with five times its resistor
+xmc3 vbps iref vss vss sg13_lv_nmos w=4u l=4u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
+xmps vbps vbps sps vdd sg13_lv_pmos w=20u l=1u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u
+xrps vdd sps vss rppd w=1e-6 l=150e-6
 
-* fold cascode gate: triode and diode replicas leave the sinks and returns about 0.18 V
-xmp4 vbnc vbp vdd vdd sg13_lv_pmos w=24u l=1u ng=4 as=6.36p ad=4.56p ps=38.12u pd=25.52u
-xmn4 kn vbnc vss vss sg13_lv_nmos w=0.8u l=1u as=0.272p ad=0.272p ps=2.28u pd=2.28u
-xmn4c vbnc vbnc kn vss sg13_lv_nmos w=3.2u l=0.3u as=1.088p ad=1.088p ps=7.08u pd=7.08u
+* pull-down bias: one finger of the fixed part
+xmp5 vbnb vbpt vdd vdd sg13_lv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmn5 vbnb vbnb vss vss sg13_lv_nmos w=10u l=2u as=3.4p ad=3.4p ps=20.68u pd=20.68u
+
+* pull-down cascode gate: a cascode replica on a triode device and a diode in parallel, which
+* hold the pull-down near 0.17 V from cold, where the triode device sets it, to hot, where the diode does
+xmp6 vbnc vbpt vdd vdd sg13_lv_pmos w=4u l=2u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
+xmn6c vbnc vbnc kn vss sg13_lv_nmos w=10u l=1u as=3.4p ad=3.4p ps=20.68u pd=20.68u
+xmn6 kn vbnc vss vss sg13_lv_nmos w=0.9u l=2u as=0.306p ad=0.306p ps=2.48u pd=2.48u
+xmn6d kn kn vss vss sg13_lv_nmos w=14u l=2u ng=2 as=4.76p ad=2.66p ps=29.36u pd=14.76u
+
+* common-gate bias: a pmos follower from vcm into a divider puts the fold nodes above the integrator
+* nodes by a pmos source-gate voltage, which grows with the pairs' own from fast to slow
+xmfs vf vbpt vdd vdd sg13_lv_pmos w=12u l=2u ng=6 as=2.88p ad=2.28p ps=18.88u pd=14.28u
+xmfv vss vcm vf vf sg13_lv_pmos w=8u l=1u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
+xrfa vf vbcg vss rppd w=0.5e-6 l=269e-6
+xrfb vbcg vss vss rppd w=0.5e-6 l=38e-6
+
+* untrimmed buffer bias, 7.5 uA into one finger of a buffer source
+xmcbuf vbpb iref vss vss sg13_lv_nmos w=6u l=4u ng=3 as=1.44p ad=1.44p ps=9.44u pd=9.44u
+xmpbuf vbpb vbpb vdd vdd sg13_lv_pmos w=10u l=0.5u as=3.4p ad=3.4p ps=20.68u pd=20.68u
 
 .ends locsine_bias

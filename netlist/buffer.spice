@@ -3,12 +3,12 @@
 
 .subckt locsine_buffer inp inn outp outn vbpb vdd vss
 
-* current sources, 12 times the 10 uA diode in the bias
-xmsp outp vbpb vdd vdd sg13_lv_pmos w=80u l=0.5u ng=16 as=16.7p ad=15.2p ps=96.68u pd=86.08u
-xmsn outn vbpb vdd vdd sg13_lv_pmos w=80u l=0.5u ng=16 as=16.7p ad=15.2p ps=96.68u pd=86.08u
+* current sources, 16 fingers of the 7.5 uA diode in the bias; wide for headroom at the slow corners
+xmsp outp vbpb vdd vdd sg13_lv_pmos w=160u l=0.5u ng=16 as=33.4p ad=30.4p ps=186.7u pd=166.1u
+xmsn outn vbpb vdd vdd sg13_lv_pmos w=160u l=0.5u ng=16 as=33.4p ad=30.4p ps=186.7u pd=166.1u
 
 * followers, wide for a small vsg under the sources
-xmfp vss inp outp outp sg13_lv_pmos w=40u l=0.3u ng=8 as=9.1p ad=7.6p ps=53.64u pd=43.04u
-xmfn vss inn outn outn sg13_lv_pmos w=40u l=0.3u ng=8 as=9.1p ad=7.6p ps=53.64u pd=43.04u
+xmfp vss inp outp outp sg13_lv_pmos w=60u l=0.2u ng=12 as=12.9p ad=11.4p ps=75.16u pd=64.56u
+xmfn vss inn outn outn sg13_lv_pmos w=60u l=0.2u ng=12 as=12.9p ad=11.4p ps=75.16u pd=64.56u
 
 .ends locsine_buffer

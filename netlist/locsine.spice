@@ -6,43 +6,63 @@
 .subckt locsine vdda vss vddd clk rst_n trim0 trim1 trim2 trim3 iref vcm vrefp vrefn outp outn
 
 * bias and sequencer
-xbias iref trim0 trim1 trim2 trim3 vbp vbn vbpl vbpc vbnc vbpb vdda vss locsine_bias
+xbias iref trim0 trim1 trim2 trim3 vcm vbp vbr vbps vbcg vbnc vbnb vbpt vbpb vdda vss locsine_bias
 xseq vddd vss clk rst_n pos0 pos1 pos2 pos3 neg0 neg1 neg2 neg3 zero0 zero1 zero2 zero3 locsine_seq
 
-* input, 2.5 units into x
+* input, 31 cells into x
 xtvt vrefp vrefn vcm pos0 pos1 pos2 pos3 neg0 neg1 neg2 neg3 zero0 zero1 zero2 zero3 fxp fxn vbp vdda vss
 + locsine_tvt
-xmrxp fxp vbn vss vss sg13_lv_nmos w=7.5u l=1u ng=2 as=2.55p ad=1.425p ps=16.36u pd=8.26u
-xmrxn fxn vbn vss vss sg13_lv_nmos w=7.5u l=1u ng=2 as=2.55p ad=1.425p ps=16.36u pd=8.26u
 
-* damping gmb, 1 unit from x back to x
-xgb xn xp fxp fxn vbp vbn vdda vss locsine_gm
+* damping gmb, 2 units from x back to x
+xgb0 xn xp fxp fxn vbp vdda vss locsine_gm
+xgb1 xn xp fxp fxn vbp vdda vss locsine_gm
 
-* gmd, 5 units from y back to x
-xgd0 yn yp fxp fxn vbp vbn vdda vss locsine_gm
-xgd1 yn yp fxp fxn vbp vbn vdda vss locsine_gm
-xgd2 yn yp fxp fxn vbp vbn vdda vss locsine_gm
-xgd3 yn yp fxp fxn vbp vbn vdda vss locsine_gm
-xgd4 yn yp fxp fxn vbp vbn vdda vss locsine_gm
+* gmd, 10 units from y back to x
+xgd0 yn yp fxp fxn vbp vdda vss locsine_gm
+xgd1 yn yp fxp fxn vbp vdda vss locsine_gm
+xgd2 yn yp fxp fxn vbp vdda vss locsine_gm
+xgd3 yn yp fxp fxn vbp vdda vss locsine_gm
+xgd4 yn yp fxp fxn vbp vdda vss locsine_gm
+xgd5 yn yp fxp fxn vbp vdda vss locsine_gm
+xgd6 yn yp fxp fxn vbp vdda vss locsine_gm
+xgd7 yn yp fxp fxn vbp vdda vss locsine_gm
+xgd8 yn yp fxp fxn vbp vdda vss locsine_gm
+xgd9 yn yp fxp fxn vbp vdda vss locsine_gm
 
-* gmc, 5 units from x to y
-xgc0 xp xn fyp fyn vbp vbn vdda vss locsine_gm
-xgc1 xp xn fyp fyn vbp vbn vdda vss locsine_gm
-xgc2 xp xn fyp fyn vbp vbn vdda vss locsine_gm
-xgc3 xp xn fyp fyn vbp vbn vdda vss locsine_gm
-xgc4 xp xn fyp fyn vbp vbn vdda vss locsine_gm
+* gmc, 10 units from x to y
+xgc0 xp xn fyp fyn vbp vdda vss locsine_gm
+xgc1 xp xn fyp fyn vbp vdda vss locsine_gm
+xgc2 xp xn fyp fyn vbp vdda vss locsine_gm
+xgc3 xp xn fyp fyn vbp vdda vss locsine_gm
+xgc4 xp xn fyp fyn vbp vdda vss locsine_gm
+xgc5 xp xn fyp fyn vbp vdda vss locsine_gm
+xgc6 xp xn fyp fyn vbp vdda vss locsine_gm
+xgc7 xp xn fyp fyn vbp vdda vss locsine_gm
+xgc8 xp xn fyp fyn vbp vdda vss locsine_gm
+xgc9 xp xn fyp fyn vbp vdda vss locsine_gm
 
-* fold stages and their common-mode loops
-xfx fxp fxn xp xn vcmx vbnc vbpc vbpl vdda vss locsine_fold
-xfy fyp fyn yp yn vcmy vbnc vbpc vbpl vdda vss locsine_fold
-xcx xp xn vcm vcmx vbp vdda vss locsine_cmfb
-xcy yp yn vcm vcmy vbp vdda vss locsine_cmfb
+* returns of the tail current, one per fold node: 127 cells at x, 80 at y, in 5u fingers of 16 cells
+xmrxp fxp vbr rxp vss sg13_lv_nmos w=40u l=2u ng=8 as=9.1p ad=7.6p ps=53.64u pd=43.04u
+xmrxn fxn vbr rxn vss sg13_lv_nmos w=40u l=2u ng=8 as=9.1p ad=7.6p ps=53.64u pd=43.04u
+xrrxp rxp vss vss rppd w=1e-6 l=13e-6
+xrrxn rxn vss vss rppd w=1e-6 l=13e-6
+xmryp fyp vbr ryp vss sg13_lv_nmos w=25u l=2u ng=5 as=5.5p ad=5.5p ps=32.2u pd=32.2u
+xmryn fyn vbr ryn vss sg13_lv_nmos w=25u l=2u ng=5 as=5.5p ad=5.5p ps=32.2u pd=32.2u
+xrryp ryp vss vss rppd w=1e-6 l=20.8e-6
+xrryn ryn vss vss rppd w=1e-6 l=20.8e-6
 
-* integrating capacitors, 1.5 pF, with a series resistor whose lead cancels the fold pole
-xrxp xp cxp vss rppd w=4e-6 l=2.6e-6
-xrxn xn cxn vss rppd w=4e-6 l=2.6e-6
-xryp yp cyp vss rppd w=4e-6 l=2.6e-6
-xryn yn cyn vss rppd w=4e-6 l=2.6e-6
+* fold stages with their phase leads, and their common-mode loops
+xfx fxp fxn xp xn yn yp vcmx vbps vbcg vbnc vbnb vdda vss locsine_fold
+xfy fyp fyn yp yn xp xn vcmy vbps vbcg vbnc vbnb vdda vss locsine_fold
+xcx xp xn vcm vcmx vbpt vbnb vdda vss locsine_cmfb
+xcy yp yn vcm vcmy vbpt vbnb vdda vss locsine_cmfb
+
+* integrating capacitors, 1.5 pF, each with a series resistor: its lead grows with the passives,
+* where the gate-capacitance lead falls short, at the slow corners
+xrxp xp cxp vss rppd w=8e-6 l=4.6e-6
+xrxn xn cxn vss rppd w=8e-6 l=4.6e-6
+xryp yp cyp vss rppd w=8e-6 l=4.6e-6
+xryn yn cyn vss rppd w=8e-6 l=4.6e-6
 xcxp cxp vss cap_cmim w=31.6u l=31.6u
 xcxn cxn vss cap_cmim w=31.6u l=31.6u
 xcyp cyp vss cap_cmim w=31.6u l=31.6u
@@ -63,6 +83,7 @@ cw_fyn fyn vss 15f
 cw_outp outp vss 20f
 cw_outn outn vss 20f
 cw_vbp vbp vss 50f
-cw_vbn vbn vss 30f
+cw_vbr vbr vss 30f
+cw_vbcg vbcg vss 20f
 
 .ends locsine
