@@ -39,7 +39,7 @@ CROSSINGS = [
 ]
 
 # devices meant to run in triode, switch fully or hold no current: switches, logic, the cascode-bias
-# triode replica, the lead bias resistors and the lead gate capacitors
+# triode replica, and the phase-lead gate capacitors with their bias resistors
 NOT_SATURATED = re.compile(r"\.(xs\w+|xi[bt]\w+|xmn6|xmm[pn]|xml[pn])$")
 
 
@@ -300,7 +300,7 @@ OP_DECK = """* locsine stack table, {name}, code {code}
 .include {stdcells}
 .param code={code} vstart={{vdd}} tramp=1n trst=2n clockon=1 resetdc=0 vcmv={vcm} vref={vref}
 .include {root}/benches/stimulus.inc
-{nodeset}
+{start}
 .option method=gear reltol=1e-3
 .save {saves}
 .tran 0.5n {stop}
@@ -335,13 +335,20 @@ def devices():
     return found
 
 
-def analog_nodeset(corner, code):
-    """Every analog node of the macro from the operating point with the sequencer outputs held,
-    as a .nodeset for the whole-circuit transient, whose own operating point can fail to converge."""
+def analog_start(corner, code):
+    """Every analog node of the macro from the operating point with the sequencer outputs held, as
+    a nodeset: the whole circuit's own operating point fails to converge at some corners and codes
+    without one."""
     folder, text = simulate(f"opstart_{corner['name']}", ac_deck(corner, code, control="op\nprint all\n"))
-    found = re.findall(r"(?m)^(xdut\.\S+|[xy][pn])\s*=\s*([-+0-9.e]+)\s*$", text)
-    nodes = [(name if name.startswith("xdut.") else f"xdut.{name}", float(value)) for name, value in found
-             if not re.search(r"#|\.(pos|neg|zero)\d$", name)]
+    rename = {"cmx": "xdut.vcmx", "cmy": "xdut.vcmy", "outp": "outp", "outn": "outn"}
+    nodes = []
+    for name, value in re.findall(r"(?m)^(\S+)\s*=\s*([-+0-9.e]+)\s*$", text):
+        if name.startswith("xdut.") and not re.search(r"#|\.(pos|neg|zero)\d$", name):
+            nodes.append((name, float(value)))
+        elif re.fullmatch(r"[xy][pn]", name):
+            nodes.append((f"xdut.{name}", float(value)))
+        elif name in rename:
+            nodes.append((rename[name], float(value)))
     if len(nodes) < 50:
         sys.exit(f"{folder}: only {len(nodes)} analog nodes in the operating point")
     settings = [f"v({name})={value:.4f}" for name, value in nodes]
@@ -354,7 +361,7 @@ def op_table(job):
     saves = " ".join(f"@n.{path}.n{model}[{item}]" for path, model in mos for item in ("vds", "vdss"))
     deck = OP_DECK.format(name=corner["name"], code=code, header=header(corner), root=ROOT, vcm=VCM, vref=VREF,
                           stdcells=KIT / "libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice", saves=saves,
-                          stop=f"{OP_STOP:g}", nodeset=analog_nodeset(corner, code))
+                          stop=f"{OP_STOP:g}", start=analog_start(corner, code))
     folder, _ = simulate(f"op_{corner['name']}", deck)
     data = np.loadtxt(folder / "margins.txt")
     if data.ndim != 2 or data.shape[1] != 4 * len(mos) or data[-1, 0] < OP_STOP * 0.999:
@@ -372,7 +379,7 @@ def op_lines(jobs, tables):
     lines = [f"Least margin vds - vdss of each device over {OP_START * 1e9:.0f} to {OP_STOP * 1e9:.0f} ns of a "
              "whole-circuit transient at the", "corner's trimmed code (schematic, sequencer running, reference pair "
              f"{VREF * 1e3:.1f} mV), so the signal peaks", "are included. The aim is 50 mV. Switches, logic, the "
-             "cascode-bias triode replica, the lead bias resistors and", "the lead gate capacitors are left out.", ""]
+             "cascode-bias triode replica and the phase-lead gate", "capacitors with their bias resistors are left out.", ""]
     for (corner, code), rows in zip(jobs, tables):
         held = [(margin, path) for margin, path in rows if not NOT_SATURATED.search(path)]
         short = [row for row in held if row[0] < 0.05]

@@ -73,7 +73,7 @@ xmn5 vbnb vbnb vss vss sg13_lv_nmos w=10u l=2u as=3.4p ad=3.4p ps=20.68u pd=20.6
 * pull-down cascode gate: a cascode replica on a triode device and a diode in parallel, which
 * hold the pull-down near 0.17 V from cold, where the triode device sets it, to hot, where the diode does
 xmp6 vbnc vbpt vdd vdd sg13_lv_pmos w=4u l=2u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
-xmn6c vbnc vbnc kn vss sg13_lv_nmos w=10u l=1u as=3.4p ad=3.4p ps=20.68u pd=20.68u
+xmn6c vbnc vbnc kn vss sg13_lv_nmos w=10u l=1.5u as=3.4p ad=3.4p ps=20.68u pd=20.68u
 xmn6 kn vbnc vss vss sg13_lv_nmos w=0.9u l=2u as=0.306p ad=0.306p ps=2.48u pd=2.48u
 xmn6d kn kn vss vss sg13_lv_nmos w=14u l=2u ng=2 as=4.76p ad=2.66p ps=29.36u pd=14.76u
 

@@ -15,8 +15,8 @@ xmgp op vbcg fp vdd sg13_lv_pmos w=40u l=0.3u ng=8 as=9.1p ad=7.6p ps=53.64u pd=
 xmgn on vbcg fn vdd sg13_lv_pmos w=40u l=0.3u ng=8 as=9.1p ad=7.6p ps=53.64u pd=43.04u
 
 * pull-down cascodes
-xmcp op vbnc qp vss sg13_lv_nmos w=100u l=1u ng=10 as=22.0p ad=19.0p ps=124.4u pd=103.8u
-xmcn on vbnc qn vss sg13_lv_nmos w=100u l=1u ng=10 as=22.0p ad=19.0p ps=124.4u pd=103.8u
+xmcp op vbnc qp vss sg13_lv_nmos w=100u l=1.5u ng=10 as=22.0p ad=19.0p ps=124.4u pd=103.8u
+xmcn on vbnc qn vss sg13_lv_nmos w=100u l=1.5u ng=10 as=22.0p ad=19.0p ps=124.4u pd=103.8u
 
 * pull-down: four fifths fixed and wide for headroom, a fifth under common-mode control and short
 * for a fast loop
@@ -33,7 +33,7 @@ xclp lp mp cap_cmim w=22u l=22u
 xcln ln mn cap_cmim w=22u l=22u
 xmlp qp mp qp vss sg13_lv_nmos w=15.8u l=1u ng=3 as=3.792p ad=3.792p ps=22.51u pd=22.51u
 xmln qn mn qn vss sg13_lv_nmos w=15.8u l=1u ng=3 as=3.792p ad=3.792p ps=22.51u pd=22.51u
-xmmp mp vss vdd vdd sg13_lv_pmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xmmn mn vss vdd vdd sg13_lv_pmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xmmp mp vss vdd vdd sg13_lv_pmos w=0.15u l=6u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xmmn mn vss vdd vdd sg13_lv_pmos w=0.15u l=6u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 
 .ends locsine_fold

@@ -59,10 +59,10 @@ xcy yp yn vcm vcmy vbpt vbnb vdda vss locsine_cmfb
 
 * integrating capacitors, 1.5 pF, each with a series resistor: its lead grows with the passives,
 * where the gate-capacitance lead falls short, at the slow corners
-xrxp xp cxp vss rppd w=8e-6 l=4.6e-6
-xrxn xn cxn vss rppd w=8e-6 l=4.6e-6
-xryp yp cyp vss rppd w=8e-6 l=4.6e-6
-xryn yn cyn vss rppd w=8e-6 l=4.6e-6
+xrxp xp cxp vss rppd w=8e-6 l=4.1e-6
+xrxn xn cxn vss rppd w=8e-6 l=4.1e-6
+xryp yp cyp vss rppd w=8e-6 l=4.1e-6
+xryn yn cyn vss rppd w=8e-6 l=4.1e-6
 xcxp cxp vss cap_cmim w=31.6u l=31.6u
 xcxn cxn vss cap_cmim w=31.6u l=31.6u
 xcyp cyp vss cap_cmim w=31.6u l=31.6u
