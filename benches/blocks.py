@@ -311,7 +311,7 @@ wrdata margins.txt {saves}
 .endc
 .end
 """
-OP_START, OP_STOP = 500e-9, 700e-9
+OP_START, OP_STOP, OP_LATE = 500e-9, 700e-9, 1e-6
 
 
 def devices():
@@ -359,31 +359,42 @@ def op_table(job):
     corner, code = job
     mos = devices()
     saves = " ".join(f"@n.{path}.n{model}[{item}]" for path, model in mos for item in ("vds", "vdss"))
+    start = analog_start(corner, code)
     deck = OP_DECK.format(name=corner["name"], code=code, header=header(corner), root=ROOT, vcm=VCM, vref=VREF,
                           stdcells=KIT / "libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice", saves=saves,
-                          stop=f"{OP_STOP:g}", start=analog_start(corner, code))
-    folder, _ = simulate(f"op_{corner['name']}", deck)
+                          stop=f"{OP_STOP:g}", start=start)
+    try:
+        folder, _ = simulate(f"op_{corner['name']}", deck)
+    except SystemExit as failure:
+        # the nodeset does not always carry the operating point through; start the transient from
+        # the held operating point instead, and give the phase-lead gate nodes a microsecond to settle
+        print(f"{failure}; starting from the held operating point", file=sys.stderr)
+        deck = deck.replace(start, start.replace(".nodeset", ".ic", 1)).replace(
+            f".tran 0.5n {OP_STOP:g}", f".tran 0.5n {OP_STOP + OP_LATE:g} uic")
+        folder, _ = simulate(f"op_{corner['name']}", deck)
     data = np.loadtxt(folder / "margins.txt")
-    if data.ndim != 2 or data.shape[1] != 4 * len(mos) or data[-1, 0] < OP_STOP * 0.999:
+    stop = data[-1, 0] if data.ndim == 2 else 0
+    if data.ndim != 2 or data.shape[1] != 4 * len(mos) or stop < OP_STOP * 0.999:
         sys.exit(f"{folder}: margins.txt does not hold every device over the whole run")
-    settled = data[:, 0] >= OP_START
+    settled = data[:, 0] >= stop - (OP_STOP - OP_START)
     rows = []
     for index, (path, _) in enumerate(mos):
         vds = np.abs(data[settled, 4 * index + 1])
         vdss = np.abs(data[settled, 4 * index + 3])
         rows.append((float(np.min(vds - vdss)), path))
-    return sorted(rows)
+    start_ns = (stop - (OP_STOP - OP_START)) * 1e9
+    return sorted(rows), f"{start_ns:.0f} to {stop * 1e9:.0f} ns"
 
 
 def op_lines(jobs, tables):
-    lines = [f"Least margin vds - vdss of each device over {OP_START * 1e9:.0f} to {OP_STOP * 1e9:.0f} ns of a "
-             "whole-circuit transient at the", "corner's trimmed code (schematic, sequencer running, reference pair "
-             f"{VREF * 1e3:.1f} mV), so the signal peaks", "are included. The aim is 50 mV. Switches, logic, the "
-             "cascode-bias triode replica and the phase-lead gate", "capacitors with their bias resistors are left out.", ""]
-    for (corner, code), rows in zip(jobs, tables):
+    lines = ["Least margin vds - vdss of each device over 200 ns of a whole-circuit transient at the corner's",
+             f"trimmed code (schematic, sequencer running, reference pair {VREF * 1e3:.1f} mV), so the signal peaks are",
+             "included. The aim is 50 mV. Switches, logic, the cascode-bias triode replica and the phase-lead",
+             "gate capacitors with their bias resistors are left out.", ""]
+    for (corner, code), (rows, window) in zip(jobs, tables):
         held = [(margin, path) for margin, path in rows if not NOT_SATURATED.search(path)]
         short = [row for row in held if row[0] < 0.05]
-        lines += [f"## {corner['name']} (code {code})", "",
+        lines += [f"## {corner['name']} (code {code}, {window})", "",
                   f"{len(short)} of {len(held)} devices below 50 mV.", "", "| device | margin (mV) |", "|---|---|"]
         lines += [f"| {path} | {margin * 1e3:.1f} |" for margin, path in held[:max(len(short), 5)]] + [""]
     return lines

@@ -1,14 +1,14 @@
 # gm
 
-Made by `python3 benches/blocks.py gm` (make gm) on 2026-12-21 20:37 UTC.
+Made by `python3 benches/blocks.py gm` (make gm) on 2026-12-22 03:43 UTC.
 
-One unit transconductor with the bias block, outputs held at 0.18 V, schematic. Gu is the
-current into one output per volt of differential input; alpha = d ln Gu / d ln I between
+One unit transconductor (8 cells) with the bias block, outputs held at 0.63 V, schematic. Gu is
+the current into one output per volt of differential input; alpha = d ln Gu / d ln I between
 neighbouring codes; HD3 at 112 mV peak differential input.
 
 | corner | trimmed code | tail (uA) | Gu (uS) | alpha | HD3 (dB) |
 |---|---|---|---|---|---|
-| tt | 9 | 7.68 | 24.53 | 0.365 | -49.6 |
-| ss_hot | 14 | 12.40 | 26.46 | 0.597 | -54.7 |
-| ss_cold | 13 | 8.66 | 25.60 | 0.368 | -51.7 |
-| ff_cold | 4 | 5.24 | 22.95 | 0.406 | -42.7 |
+| tt | 7 | 3.06 | 13.41 | 0.423 | -41.9 |
+| ss_hot | 11 | 4.91 | 14.04 | 0.394 | -50.1 |
+| ss_cold | 11 | 3.59 | 14.41 | 0.384 | -44.8 |
+| ff_cold | 3 | 2.18 | 12.38 | 0.473 | -35.8 |

@@ -1,357 +1,277 @@
 # op
 
-Made by `python3 benches/blocks.py op` (make op) on 2026-12-21 20:19 UTC.
+Made by `python3 benches/blocks.py op` (make op) on 2026-12-22 03:15 UTC.
 
-Least margin vds - vdss of each device over 400 to 600 ns of a whole-circuit transient at its
-trimmed code (schematic, sequencer running). The plan asks for 50 mV at the signal peaks.
-Switches, logic and the two cascode-bias replicas run in triode by design and are left out.
+Least margin vds - vdss of each device over 500 to 700 ns of a whole-circuit transient at the
+corner's trimmed code (schematic, sequencer running, reference pair 54.7 mV), so the signal peaks
+are included. The aim is 50 mV. Switches, logic, the cascode-bias triode replica, the lead bias resistors and
+the lead gate capacitors are left out.
 
-## tt (code 9)
+## tt (code 7)
 
-34 of 144 devices below 50 mV.
-
-| device | margin (mV) |
-|---|---|
-| xdut.xtvt.xmrn | -0.9 |
-| xdut.xtvt.xmrp | -0.8 |
-| xdut.xgc0.xmrp | 0.2 |
-| xdut.xgc1.xmrp | 0.2 |
-| xdut.xgc2.xmrp | 0.2 |
-| xdut.xgc3.xmrp | 0.2 |
-| xdut.xgc4.xmrp | 0.2 |
-| xdut.xgc0.xmrn | 0.2 |
-| xdut.xgc1.xmrn | 0.2 |
-| xdut.xgc2.xmrn | 0.2 |
-| xdut.xgc3.xmrn | 0.2 |
-| xdut.xgc4.xmrn | 0.2 |
-| xdut.xgb.xmrn | 0.7 |
-| xdut.xgd0.xmrn | 0.7 |
-| xdut.xgd1.xmrn | 0.7 |
-| xdut.xgd2.xmrn | 0.7 |
-| xdut.xgd3.xmrn | 0.7 |
-| xdut.xgd4.xmrn | 0.7 |
-| xdut.xgb.xmrp | 0.9 |
-| xdut.xgd0.xmrp | 0.9 |
-| xdut.xgd1.xmrp | 0.9 |
-| xdut.xgd2.xmrp | 0.9 |
-| xdut.xgd3.xmrp | 0.9 |
-| xdut.xgd4.xmrp | 0.9 |
-| xdut.xfx.xmsp | 17.2 |
-| xdut.xfx.xmsn | 17.2 |
-| xdut.xfy.xmsn | 17.9 |
-| xdut.xfy.xmsp | 17.9 |
-| xdut.xfx.xmlp | 26.9 |
-| xdut.xfx.xmln | 26.9 |
-| xdut.xfy.xmln | 27.2 |
-| xdut.xfy.xmlp | 27.2 |
-| xdut.xbuf.xmsp | 27.4 |
-| xdut.xbuf.xmsn | 27.5 |
-
-## ss_hot (code 14)
-
-70 of 144 devices below 50 mV.
+49 of 178 devices below 50 mV.
 
 | device | margin (mV) |
 |---|---|
-| xdut.xbias.xmn3 | -109.2 |
-| xdut.xfy.xmcp | -66.2 |
-| xdut.xfy.xmcn | -66.2 |
-| xdut.xfx.xmcp | -52.9 |
-| xdut.xfx.xmcn | -52.9 |
-| xdut.xgb.xmtn | -43.2 |
-| xdut.xgb.xmtp | -43.2 |
-| xdut.xgc0.xmtp | -43.1 |
-| xdut.xgc1.xmtp | -43.1 |
-| xdut.xgc2.xmtp | -43.1 |
-| xdut.xgc3.xmtp | -43.1 |
-| xdut.xgc4.xmtp | -43.1 |
-| xdut.xgc0.xmtn | -43.1 |
-| xdut.xgc1.xmtn | -43.1 |
-| xdut.xgc2.xmtn | -43.1 |
-| xdut.xgc3.xmtn | -43.1 |
-| xdut.xgc4.xmtn | -43.1 |
-| xdut.xtvt.xmt3p | -36.0 |
-| xdut.xtvt.xmt3n | -35.9 |
-| xdut.xtvt.xmt0n | -35.0 |
-| xdut.xtvt.xmt1n | -33.5 |
-| xdut.xtvt.xmt0p | -33.5 |
-| xdut.xtvt.xmt1p | -33.5 |
-| xdut.xtvt.xmt2n | -33.4 |
-| xdut.xtvt.xmt2p | -33.4 |
-| xdut.xgd0.xmtn | -31.4 |
-| xdut.xgd1.xmtn | -31.4 |
-| xdut.xgd2.xmtn | -31.4 |
-| xdut.xgd3.xmtn | -31.4 |
-| xdut.xgd4.xmtn | -31.4 |
-| xdut.xgd0.xmtp | -31.4 |
-| xdut.xgd1.xmtp | -31.4 |
-| xdut.xgd2.xmtp | -31.4 |
-| xdut.xgd3.xmtp | -31.4 |
-| xdut.xgd4.xmtp | -31.4 |
-| xdut.xbuf.xmsp | -19.3 |
-| xdut.xbuf.xmsn | -19.3 |
-| xdut.xfx.xmlp | -7.7 |
-| xdut.xfx.xmln | -7.7 |
-| xdut.xfy.xmlp | -7.3 |
-| xdut.xfy.xmln | -7.3 |
-| xdut.xbias.xmcopy | -5.6 |
-| xdut.xtvt.xmrn | 29.1 |
-| xdut.xtvt.xmrp | 29.1 |
-| xdut.xgc0.xmrp | 29.1 |
-| xdut.xgc1.xmrp | 29.1 |
-| xdut.xgc2.xmrp | 29.1 |
-| xdut.xgc3.xmrp | 29.1 |
-| xdut.xgc4.xmrp | 29.1 |
-| xdut.xgc0.xmrn | 29.1 |
-| xdut.xgc1.xmrn | 29.1 |
-| xdut.xgc2.xmrn | 29.1 |
-| xdut.xgc3.xmrn | 29.1 |
-| xdut.xgc4.xmrn | 29.1 |
-| xdut.xgb.xmrn | 31.4 |
-| xdut.xgd0.xmrn | 31.4 |
-| xdut.xgd1.xmrn | 31.4 |
-| xdut.xgd2.xmrn | 31.4 |
-| xdut.xgd3.xmrn | 31.4 |
-| xdut.xgd4.xmrn | 31.4 |
-| xdut.xgb.xmrp | 31.4 |
-| xdut.xgd0.xmrp | 31.4 |
-| xdut.xgd1.xmrp | 31.4 |
-| xdut.xgd2.xmrp | 31.4 |
-| xdut.xgd3.xmrp | 31.4 |
-| xdut.xgd4.xmrp | 31.4 |
-| xdut.xcx.xmtb1 | 36.9 |
-| xdut.xcx.xmta1 | 36.9 |
-| xdut.xcy.xmta1 | 46.6 |
-| xdut.xcy.xmtb1 | 46.6 |
+| xdut.xfy.xmgn | 8.1 |
+| xdut.xfy.xmgp | 9.4 |
+| xdut.xfx.xmgp | 14.2 |
+| xdut.xfx.xmgn | 15.4 |
+| xdut.xfy.xmfp | 25.9 |
+| xdut.xfy.xmfn | 26.0 |
+| xdut.xfx.xmfn | 28.0 |
+| xdut.xfx.xmfp | 28.0 |
+| xdut.xgc0.xmp | 40.5 |
+| xdut.xgc1.xmp | 40.5 |
+| xdut.xgc2.xmp | 40.5 |
+| xdut.xgc3.xmp | 40.5 |
+| xdut.xgc4.xmp | 40.5 |
+| xdut.xgc5.xmp | 40.5 |
+| xdut.xgc6.xmp | 40.5 |
+| xdut.xgc7.xmp | 40.5 |
+| xdut.xgc8.xmp | 40.5 |
+| xdut.xgc9.xmp | 40.5 |
+| xdut.xgc0.xmn | 42.0 |
+| xdut.xgc1.xmn | 42.0 |
+| xdut.xgc2.xmn | 42.0 |
+| xdut.xgc3.xmn | 42.0 |
+| xdut.xgc4.xmn | 42.0 |
+| xdut.xgc5.xmn | 42.0 |
+| xdut.xgc6.xmn | 42.0 |
+| xdut.xgc7.xmn | 42.0 |
+| xdut.xgc8.xmn | 42.0 |
+| xdut.xgc9.xmn | 42.0 |
+| xdut.xgd0.xmp | 47.9 |
+| xdut.xgd1.xmp | 47.9 |
+| xdut.xgd2.xmp | 47.9 |
+| xdut.xgd3.xmp | 47.9 |
+| xdut.xgd4.xmp | 47.9 |
+| xdut.xgd5.xmp | 47.9 |
+| xdut.xgd6.xmp | 47.9 |
+| xdut.xgd7.xmp | 47.9 |
+| xdut.xgd8.xmp | 47.9 |
+| xdut.xgd9.xmp | 47.9 |
+| xdut.xgd0.xmn | 49.3 |
+| xdut.xgd1.xmn | 49.3 |
+| xdut.xgd2.xmn | 49.3 |
+| xdut.xgd3.xmn | 49.3 |
+| xdut.xgd4.xmn | 49.3 |
+| xdut.xgd5.xmn | 49.3 |
+| xdut.xgd6.xmn | 49.3 |
+| xdut.xgd7.xmn | 49.3 |
+| xdut.xgd8.xmn | 49.3 |
+| xdut.xgd9.xmn | 49.3 |
+| xdut.xtvt.xmn0 | 49.4 |
 
-## ss_cold (code 13)
+## ss_hot (code 12)
 
-68 of 144 devices below 50 mV.
+100 of 178 devices below 50 mV.
 
 | device | margin (mV) |
 |---|---|
-| xdut.xgb.xmtp | -45.2 |
-| xdut.xgc0.xmtn | -45.2 |
-| xdut.xgc1.xmtn | -45.2 |
-| xdut.xgc2.xmtn | -45.2 |
-| xdut.xgc3.xmtn | -45.2 |
-| xdut.xgc4.xmtn | -45.2 |
-| xdut.xgb.xmtn | -45.2 |
-| xdut.xgc0.xmtp | -45.2 |
-| xdut.xgc1.xmtp | -45.2 |
-| xdut.xgc2.xmtp | -45.2 |
-| xdut.xgc3.xmtp | -45.2 |
-| xdut.xgc4.xmtp | -45.2 |
-| xdut.xbuf.xmsp | -41.2 |
-| xdut.xbuf.xmsn | -41.1 |
-| xdut.xgd0.xmtn | -23.0 |
-| xdut.xgd1.xmtn | -23.0 |
-| xdut.xgd2.xmtn | -23.0 |
-| xdut.xgd3.xmtn | -23.0 |
-| xdut.xgd4.xmtn | -23.0 |
-| xdut.xgd0.xmtp | -23.0 |
-| xdut.xgd1.xmtp | -23.0 |
-| xdut.xgd2.xmtp | -23.0 |
-| xdut.xgd3.xmtp | -23.0 |
-| xdut.xgd4.xmtp | -23.0 |
-| xdut.xtvt.xmrn | 10.5 |
-| xdut.xtvt.xmrp | 10.6 |
-| xdut.xgc0.xmrp | 11.4 |
-| xdut.xgc1.xmrp | 11.4 |
-| xdut.xgc2.xmrp | 11.4 |
-| xdut.xgc3.xmrp | 11.4 |
-| xdut.xgc4.xmrp | 11.4 |
-| xdut.xgc0.xmrn | 11.5 |
-| xdut.xgc1.xmrn | 11.5 |
-| xdut.xgc2.xmrn | 11.5 |
-| xdut.xgc3.xmrn | 11.5 |
-| xdut.xgc4.xmrn | 11.5 |
-| xdut.xgb.xmrn | 12.6 |
-| xdut.xgd0.xmrn | 12.6 |
-| xdut.xgd1.xmrn | 12.6 |
-| xdut.xgd2.xmrn | 12.6 |
-| xdut.xgd3.xmrn | 12.6 |
-| xdut.xgd4.xmrn | 12.6 |
-| xdut.xgb.xmrp | 12.6 |
-| xdut.xgd0.xmrp | 12.6 |
-| xdut.xgd1.xmrp | 12.6 |
-| xdut.xgd2.xmrp | 12.6 |
-| xdut.xgd3.xmrp | 12.6 |
-| xdut.xgd4.xmrp | 12.6 |
-| xdut.xcx.xmta1 | 13.4 |
-| xdut.xcx.xmtb1 | 13.5 |
-| xdut.xtvt.xmt3n | 23.8 |
-| xdut.xfx.xmlp | 24.2 |
-| xdut.xfx.xmln | 24.2 |
-| xdut.xtvt.xmt3p | 24.7 |
-| xdut.xtvt.xmt0n | 24.9 |
-| xdut.xfy.xmlp | 24.9 |
-| xdut.xfy.xmln | 24.9 |
-| xdut.xtvt.xmt0p | 25.7 |
-| xdut.xtvt.xmt2p | 27.1 |
-| xdut.xtvt.xmt1n | 27.2 |
-| xdut.xtvt.xmt1p | 27.2 |
-| xdut.xtvt.xmt2n | 27.2 |
-| xdut.xfx.xmsn | 30.9 |
-| xdut.xfx.xmsp | 31.0 |
-| xdut.xcy.xmta1 | 31.4 |
-| xdut.xcy.xmtb1 | 31.4 |
-| xdut.xfy.xmsp | 31.7 |
-| xdut.xfy.xmsn | 31.7 |
+| xdut.xfy.xmgn | -14.4 |
+| xdut.xfy.xmgp | -12.7 |
+| xdut.xfx.xmgp | -7.6 |
+| xdut.xfx.xmgn | -6.1 |
+| xdut.xfy.xmfp | 3.0 |
+| xdut.xfy.xmfn | 3.2 |
+| xdut.xgd0.xmtp | 4.1 |
+| xdut.xgd1.xmtp | 4.1 |
+| xdut.xgd2.xmtp | 4.1 |
+| xdut.xgd3.xmtp | 4.1 |
+| xdut.xgd4.xmtp | 4.1 |
+| xdut.xgd5.xmtp | 4.1 |
+| xdut.xgd6.xmtp | 4.1 |
+| xdut.xgd7.xmtp | 4.1 |
+| xdut.xgd8.xmtp | 4.1 |
+| xdut.xgd9.xmtp | 4.1 |
+| xdut.xfx.xmfn | 5.1 |
+| xdut.xfx.xmfp | 5.3 |
+| xdut.xgd0.xmtn | 5.9 |
+| xdut.xgd1.xmtn | 5.9 |
+| xdut.xgd2.xmtn | 5.9 |
+| xdut.xgd3.xmtn | 5.9 |
+| xdut.xgd4.xmtn | 5.9 |
+| xdut.xgd5.xmtn | 5.9 |
+| xdut.xgd6.xmtn | 5.9 |
+| xdut.xgd7.xmtn | 5.9 |
+| xdut.xgd8.xmtn | 5.9 |
+| xdut.xgd9.xmtn | 5.9 |
+| xdut.xbuf.xmsn | 7.8 |
+| xdut.xbuf.xmsp | 9.5 |
+| xdut.xgc0.xmtp | 10.3 |
+| xdut.xgc1.xmtp | 10.3 |
+| xdut.xgc2.xmtp | 10.3 |
+| xdut.xgc3.xmtp | 10.3 |
+| xdut.xgc4.xmtp | 10.3 |
+| xdut.xgc5.xmtp | 10.3 |
+| xdut.xgc6.xmtp | 10.3 |
+| xdut.xgc7.xmtp | 10.3 |
+| xdut.xgc8.xmtp | 10.3 |
+| xdut.xgc9.xmtp | 10.3 |
+| xdut.xgb0.xmtn | 10.3 |
+| xdut.xgb1.xmtn | 10.3 |
+| xdut.xgc0.xmtn | 12.0 |
+| xdut.xgc1.xmtn | 12.0 |
+| xdut.xgc2.xmtn | 12.0 |
+| xdut.xgc3.xmtn | 12.0 |
+| xdut.xgc4.xmtn | 12.0 |
+| xdut.xgc5.xmtn | 12.0 |
+| xdut.xgc6.xmtn | 12.0 |
+| xdut.xgc7.xmtn | 12.0 |
+| xdut.xgc8.xmtn | 12.0 |
+| xdut.xgc9.xmtn | 12.0 |
+| xdut.xgb0.xmtp | 12.0 |
+| xdut.xgb1.xmtp | 12.0 |
+| xdut.xbias.xmn5 | 17.8 |
+| xdut.xtvt.xmt3n | 31.6 |
+| xdut.xtvt.xmt3p | 31.6 |
+| xdut.xfx.xmcp | 31.7 |
+| xdut.xbias.xmn6d | 32.3 |
+| xdut.xtvt.xmt0n | 32.9 |
+| xdut.xfx.xmcn | 32.9 |
+| xdut.xfy.xmbp | 33.7 |
+| xdut.xfy.xmbn | 33.7 |
+| xdut.xtvt.xmt0p | 33.8 |
+| xdut.xtvt.xmt1n | 34.1 |
+| xdut.xtvt.xmt1p | 34.1 |
+| xdut.xtvt.xmt2n | 34.1 |
+| xdut.xfx.xmbp | 34.2 |
+| xdut.xtvt.xmt2p | 34.2 |
+| xdut.xfx.xmbn | 34.5 |
+| xdut.xfy.xmcn | 36.0 |
+| xdut.xmrxn | 36.8 |
+| xdut.xmrxp | 36.9 |
+| xdut.xfy.xmcp | 37.1 |
+| xdut.xmryp | 38.3 |
+| xdut.xmryn | 38.3 |
+| xdut.xcy.xmtb | 38.7 |
+| xdut.xcy.xmta | 39.3 |
+| xdut.xcx.xmta | 43.3 |
+| xdut.xcx.xmtb | 43.8 |
+| xdut.xgc0.xmp | 47.5 |
+| xdut.xgc1.xmp | 47.5 |
+| xdut.xgc2.xmp | 47.5 |
+| xdut.xgc3.xmp | 47.5 |
+| xdut.xgc4.xmp | 47.5 |
+| xdut.xgc5.xmp | 47.5 |
+| xdut.xgc6.xmp | 47.5 |
+| xdut.xgc7.xmp | 47.5 |
+| xdut.xgc8.xmp | 47.5 |
+| xdut.xgc9.xmp | 47.5 |
+| xdut.xgc0.xmn | 48.8 |
+| xdut.xgc1.xmn | 48.8 |
+| xdut.xgc2.xmn | 48.8 |
+| xdut.xgc3.xmn | 48.8 |
+| xdut.xgc4.xmn | 48.8 |
+| xdut.xgc5.xmn | 48.8 |
+| xdut.xgc6.xmn | 48.8 |
+| xdut.xgc7.xmn | 48.8 |
+| xdut.xgc8.xmn | 48.8 |
+| xdut.xgc9.xmn | 48.8 |
 
-## ff_cold (code 4)
+## ss_cold (code 11)
 
-32 of 144 devices below 50 mV.
-
-| device | margin (mV) |
-|---|---|
-| xdut.xtvt.xmrp | -18.8 |
-| xdut.xtvt.xmrn | -18.8 |
-| xdut.xgc0.xmrp | -18.0 |
-| xdut.xgc1.xmrp | -18.0 |
-| xdut.xgc2.xmrp | -18.0 |
-| xdut.xgc3.xmrp | -18.0 |
-| xdut.xgc4.xmrp | -18.0 |
-| xdut.xgc0.xmrn | -18.0 |
-| xdut.xgc1.xmrn | -18.0 |
-| xdut.xgc2.xmrn | -18.0 |
-| xdut.xgc3.xmrn | -18.0 |
-| xdut.xgc4.xmrn | -18.0 |
-| xdut.xgb.xmrp | -17.6 |
-| xdut.xgd0.xmrp | -17.6 |
-| xdut.xgd1.xmrp | -17.6 |
-| xdut.xgd2.xmrp | -17.6 |
-| xdut.xgd3.xmrp | -17.6 |
-| xdut.xgd4.xmrp | -17.6 |
-| xdut.xgb.xmrn | -17.6 |
-| xdut.xgd0.xmrn | -17.6 |
-| xdut.xgd1.xmrn | -17.6 |
-| xdut.xgd2.xmrn | -17.6 |
-| xdut.xgd3.xmrn | -17.6 |
-| xdut.xgd4.xmrn | -17.6 |
-| xdut.xfx.xmsp | -9.8 |
-| xdut.xfx.xmsn | -9.7 |
-| xdut.xfy.xmsn | -8.9 |
-| xdut.xfy.xmsp | -8.9 |
-| xdut.xfx.xmlp | 18.7 |
-| xdut.xfx.xmln | 18.7 |
-| xdut.xfy.xmlp | 18.9 |
-| xdut.xfy.xmln | 18.9 |
-
-## ss_cold_fastpassives (code 6)
-
-56 of 144 devices below 50 mV.
+26 of 178 devices below 50 mV.
 
 | device | margin (mV) |
 |---|---|
-| xdut.xbuf.xmsn | -62.6 |
-| xdut.xbuf.xmsp | -62.5 |
-| xdut.xtvt.xmrn | -10.1 |
-| xdut.xtvt.xmrp | -10.0 |
-| xdut.xgc0.xmrp | -8.6 |
-| xdut.xgc1.xmrp | -8.6 |
-| xdut.xgc2.xmrp | -8.6 |
-| xdut.xgc3.xmrp | -8.6 |
-| xdut.xgc4.xmrp | -8.6 |
-| xdut.xgc0.xmrn | -8.6 |
-| xdut.xgc1.xmrn | -8.6 |
-| xdut.xgc2.xmrn | -8.6 |
-| xdut.xgc3.xmrn | -8.6 |
-| xdut.xgc4.xmrn | -8.6 |
-| xdut.xgb.xmrn | -8.4 |
-| xdut.xgd0.xmrn | -8.4 |
-| xdut.xgd1.xmrn | -8.4 |
-| xdut.xgd2.xmrn | -8.4 |
-| xdut.xgd3.xmrn | -8.4 |
-| xdut.xgd4.xmrn | -8.4 |
-| xdut.xgb.xmrp | -8.3 |
-| xdut.xgd0.xmrp | -8.3 |
-| xdut.xgd1.xmrp | -8.3 |
-| xdut.xgd2.xmrp | -8.3 |
-| xdut.xgd3.xmrp | -8.3 |
-| xdut.xgd4.xmrp | -8.3 |
-| xdut.xfx.xmsn | 1.2 |
-| xdut.xfx.xmsp | 1.2 |
-| xdut.xfy.xmsp | 2.4 |
-| xdut.xfy.xmsn | 2.4 |
-| xdut.xgc0.xmtp | 3.8 |
-| xdut.xgc1.xmtp | 3.8 |
-| xdut.xgc2.xmtp | 3.8 |
-| xdut.xgc3.xmtp | 3.8 |
-| xdut.xgc4.xmtp | 3.8 |
-| xdut.xgc0.xmtn | 3.8 |
-| xdut.xgc1.xmtn | 3.8 |
-| xdut.xgc2.xmtn | 3.8 |
-| xdut.xgc3.xmtn | 3.8 |
-| xdut.xgc4.xmtn | 3.8 |
-| xdut.xgb.xmtn | 3.8 |
-| xdut.xgb.xmtp | 3.8 |
-| xdut.xfx.xmlp | 10.9 |
-| xdut.xfx.xmln | 10.9 |
-| xdut.xfy.xmlp | 11.3 |
-| xdut.xfy.xmln | 11.3 |
-| xdut.xgd0.xmtn | 25.9 |
-| xdut.xgd1.xmtn | 25.9 |
-| xdut.xgd2.xmtn | 25.9 |
-| xdut.xgd3.xmtn | 25.9 |
-| xdut.xgd4.xmtn | 25.9 |
-| xdut.xgd0.xmtp | 25.9 |
-| xdut.xgd1.xmtp | 25.9 |
-| xdut.xgd2.xmtp | 25.9 |
-| xdut.xgd3.xmtp | 25.9 |
-| xdut.xgd4.xmtp | 25.9 |
+| xdut.xbuf.xmsp | 15.3 |
+| xdut.xbuf.xmsn | 15.3 |
+| xdut.xfy.xmfn | 39.0 |
+| xdut.xfy.xmfp | 39.0 |
+| xdut.xgd0.xmtn | 42.5 |
+| xdut.xgd1.xmtn | 42.5 |
+| xdut.xgd2.xmtn | 42.5 |
+| xdut.xgd3.xmtn | 42.5 |
+| xdut.xgd4.xmtn | 42.5 |
+| xdut.xgd5.xmtn | 42.5 |
+| xdut.xgd6.xmtn | 42.5 |
+| xdut.xgd7.xmtn | 42.5 |
+| xdut.xgd8.xmtn | 42.5 |
+| xdut.xgd9.xmtn | 42.5 |
+| xdut.xgd0.xmtp | 42.8 |
+| xdut.xgd1.xmtp | 42.8 |
+| xdut.xgd2.xmtp | 42.8 |
+| xdut.xgd3.xmtp | 42.8 |
+| xdut.xgd4.xmtp | 42.8 |
+| xdut.xgd5.xmtp | 42.8 |
+| xdut.xgd6.xmtp | 42.8 |
+| xdut.xgd7.xmtp | 42.8 |
+| xdut.xgd8.xmtp | 42.8 |
+| xdut.xgd9.xmtp | 42.8 |
+| xdut.xfx.xmfp | 42.9 |
+| xdut.xfx.xmfn | 42.9 |
 
-## ff_hot_lowsupply (code 13)
+## ff_cold (code 3)
 
-47 of 144 devices below 50 mV.
+65 of 178 devices below 50 mV.
 
 | device | margin (mV) |
 |---|---|
-| xdut.xbias.xmn3 | -71.1 |
-| xdut.xfy.xmcp | -56.8 |
-| xdut.xfy.xmcn | -56.7 |
-| xdut.xfx.xmcp | -43.0 |
-| xdut.xfx.xmcn | -43.0 |
-| xdut.xgc0.xmrp | 20.6 |
-| xdut.xgc1.xmrp | 20.6 |
-| xdut.xgc2.xmrp | 20.6 |
-| xdut.xgc3.xmrp | 20.6 |
-| xdut.xgc4.xmrp | 20.6 |
-| xdut.xgc0.xmrn | 20.6 |
-| xdut.xgc1.xmrn | 20.6 |
-| xdut.xgc2.xmrn | 20.6 |
-| xdut.xgc3.xmrn | 20.6 |
-| xdut.xgc4.xmrn | 20.6 |
-| xdut.xtvt.xmrn | 20.8 |
-| xdut.xtvt.xmrp | 20.8 |
-| xdut.xgb.xmrn | 22.5 |
-| xdut.xgd0.xmrn | 22.5 |
-| xdut.xgd1.xmrn | 22.5 |
-| xdut.xgd2.xmrn | 22.5 |
-| xdut.xgd3.xmrn | 22.5 |
-| xdut.xgd4.xmrn | 22.5 |
-| xdut.xgb.xmrp | 22.5 |
-| xdut.xgd0.xmrp | 22.5 |
-| xdut.xgd1.xmrp | 22.5 |
-| xdut.xgd2.xmrp | 22.5 |
-| xdut.xgd3.xmrp | 22.5 |
-| xdut.xgd4.xmrp | 22.5 |
-| xdut.xfx.xmlp | 29.2 |
-| xdut.xfx.xmln | 29.2 |
-| xdut.xfy.xmln | 29.9 |
-| xdut.xfy.xmlp | 29.9 |
-| xdut.xfx.xmkp | 44.8 |
-| xdut.xfx.xmkn | 44.8 |
-| xdut.xgb.xmtn | 45.2 |
-| xdut.xgb.xmtp | 45.2 |
-| xdut.xgc0.xmtp | 45.2 |
-| xdut.xgc1.xmtp | 45.2 |
-| xdut.xgc2.xmtp | 45.2 |
-| xdut.xgc3.xmtp | 45.2 |
-| xdut.xgc4.xmtp | 45.2 |
-| xdut.xgc0.xmtn | 45.2 |
-| xdut.xgc1.xmtn | 45.2 |
-| xdut.xgc2.xmtn | 45.2 |
-| xdut.xgc3.xmtn | 45.2 |
-| xdut.xgc4.xmtn | 45.2 |
+| xdut.xfy.xmgn | -4.4 |
+| xdut.xfy.xmgp | -3.9 |
+| xdut.xfx.xmgp | 1.7 |
+| xdut.xfx.xmgn | 1.8 |
+| xdut.xfy.xmfp | 22.5 |
+| xdut.xfy.xmfn | 22.5 |
+| xdut.xgc0.xmp | 22.7 |
+| xdut.xgc1.xmp | 22.7 |
+| xdut.xgc2.xmp | 22.7 |
+| xdut.xgc3.xmp | 22.7 |
+| xdut.xgc4.xmp | 22.7 |
+| xdut.xgc5.xmp | 22.7 |
+| xdut.xgc6.xmp | 22.7 |
+| xdut.xgc7.xmp | 22.7 |
+| xdut.xgc8.xmp | 22.7 |
+| xdut.xgc9.xmp | 22.7 |
+| xdut.xgc0.xmn | 23.9 |
+| xdut.xgc1.xmn | 23.9 |
+| xdut.xgc2.xmn | 23.9 |
+| xdut.xgc3.xmn | 23.9 |
+| xdut.xgc4.xmn | 23.9 |
+| xdut.xgc5.xmn | 23.9 |
+| xdut.xgc6.xmn | 23.9 |
+| xdut.xgc7.xmn | 23.9 |
+| xdut.xgc8.xmn | 23.9 |
+| xdut.xgc9.xmn | 23.9 |
+| xdut.xfx.xmfn | 24.9 |
+| xdut.xfx.xmfp | 24.9 |
+| xdut.xgd0.xmp | 29.8 |
+| xdut.xgd1.xmp | 29.8 |
+| xdut.xgd2.xmp | 29.8 |
+| xdut.xgd3.xmp | 29.8 |
+| xdut.xgd4.xmp | 29.8 |
+| xdut.xgd5.xmp | 29.8 |
+| xdut.xgd6.xmp | 29.8 |
+| xdut.xgd7.xmp | 29.8 |
+| xdut.xgd8.xmp | 29.8 |
+| xdut.xgd9.xmp | 29.8 |
+| xdut.xgd0.xmn | 31.3 |
+| xdut.xgd1.xmn | 31.3 |
+| xdut.xgd2.xmn | 31.3 |
+| xdut.xgd3.xmn | 31.3 |
+| xdut.xgd4.xmn | 31.3 |
+| xdut.xgd5.xmn | 31.3 |
+| xdut.xgd6.xmn | 31.3 |
+| xdut.xgd7.xmn | 31.3 |
+| xdut.xgd8.xmn | 31.3 |
+| xdut.xgd9.xmn | 31.3 |
+| xdut.xtvt.xmp0 | 40.3 |
+| xdut.xtvt.xmn0 | 40.3 |
+| xdut.xgb0.xmn | 40.4 |
+| xdut.xgb1.xmn | 40.4 |
+| xdut.xtvt.xmn1 | 40.8 |
+| xdut.xtvt.xmp1 | 40.9 |
+| xdut.xgb0.xmp | 41.6 |
+| xdut.xgb1.xmp | 41.6 |
+| xdut.xtvt.xmn2 | 42.9 |
+| xdut.xtvt.xmp2 | 43.2 |
+| xdut.xbias.xmn6d | 45.7 |
+| xdut.xfy.xmbn | 45.9 |
+| xdut.xfy.xmbp | 46.0 |
+| xdut.xfx.xmbp | 46.8 |
+| xdut.xfx.xmbn | 46.9 |
+| xdut.xtvt.xmp3 | 48.5 |
+| xdut.xtvt.xmn3 | 48.6 |
 
