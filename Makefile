@@ -88,7 +88,7 @@ tone: build-all
 	$(RUN) python benches/plot_tone.py build/signoff/locsine.sim.tone/spec/tone/tt $(BUILD)/tone_spectrum.png
 
 # block benches recorded under runs/
-ac gm op: build-all
+ac gm op crossings: build-all
 	$(RUN) python benches/blocks.py $@
 
 # output noise split by device role at each corner's chosen code, recorded in runs/noise.md
@@ -101,4 +101,4 @@ MISMATCH_JOBS    ?= 2
 mismatch: build-all
 	$(RUN) python benches/mismatch.py $(MISMATCH_SAMPLES) $(MISMATCH_JOBS)
 
-.PHONY: build-all test tone ac gm op noise mismatch layout layout-png
+.PHONY: build-all test tone ac gm op crossings noise mismatch layout layout-png
