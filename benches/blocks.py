@@ -38,6 +38,8 @@ CROSSINGS = [
     {"name": "ss_cold_fastpassives", "process": "ss", "vdd": 1.14, "temp": 0, "res": "bcs", "cap": "bcs"},
     {"name": "ff_hot_slowpassives", "process": "ff", "vdd": 1.14, "temp": 105, "res": "wcs", "cap": "wcs"},
     {"name": "ss_hot_fastpassives", "process": "ss", "vdd": 1.14, "temp": 105, "res": "bcs", "cap": "bcs"},
+    {"name": "tt_slowpassives", "process": "tt", "vdd": 1.2, "temp": 27, "res": "wcs", "cap": "wcs"},
+    {"name": "tt_fastpassives", "process": "tt", "vdd": 1.2, "temp": 27, "res": "bcs", "cap": "bcs"},
 ]
 
 # devices meant to run in triode, switch fully or hold no current: switches, logic, the cascode-bias
@@ -434,7 +436,7 @@ def main():
     if what == "crossings":
         lines = ["The shortest block benches at the crossings that the ranges allow: slow transistors cold with",
                  "fast passives, fast transistors hot at 1.14 V with slow passives, slow transistors hot with fast",
-                 "passives. Schematic.", "", "## ac", ""] + ac_lines(sweeps)[-(len(places) + 3):]
+                 "passives, and typical transistors with slow and with fast passives. Schematic.", "", "## ac", ""] + ac_lines(sweeps)[-(len(places) + 3):]
         lines += ["", "## gm", ""] + gm_lines(places, sweeps)[-(len(places) + 2):]
         lines += ["", "## op", ""] + op_lines(jobs, tables)[5:]
         record("crossings", lines)

@@ -10,6 +10,7 @@ import re
 import subprocess
 import sys
 import tomllib
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -24,12 +25,12 @@ ROLES = [
     ("unit pairs", "locsine_gm", r"xm[pn]$"),
     ("unit tails", "locsine_gm", r"xmt"),
     ("unit degeneration", "locsine_gm", r"xrs"),
-    ("returns", "locsine_gm", r"xmr"),
-    ("returns", "", r"xmr"),
-    ("fold sinks", "locsine_fold", r"xms"),
+    ("returns", "", r"x[mr]r"),
+    ("fold sources", "locsine_fold", r"x[mr]s"),
+    ("fold common gates", "locsine_fold", r"xmg"),
     ("fold cascodes", "locsine_fold", r"xmc"),
-    ("fold loads", "locsine_fold", r"xml"),
-    ("load cascodes", "locsine_fold", r"xmk"),
+    ("fold pull-downs", "locsine_fold", r"xm[bf]"),
+    ("phase lead", "locsine_fold", r"x(ml|mm|cl)"),
     ("CMFB", "locsine_cmfb", r""),
     ("bias", "locsine_bias", r""),
     ("input transconductor pairs", "locsine_tvt", r"xm[pn]\d"),
@@ -234,9 +235,11 @@ def main():
     corners = [corner["name"] for corner in tomllib.loads((ROOT / "signoff/locsine.limits.toml").read_text())["corner"]]
     results = {}
     try:
-        for corner in corners:
-            results[corner] = run_corner(corner)
-            check(corner, results[corner][1])
+        # one signoff run a corner, each ngspice run on one thread
+        with ThreadPoolExecutor(max_workers=len(corners)) as pool:
+            for corner, result in zip(corners, pool.map(run_corner, corners)):
+                results[corner] = result
+                check(corner, result[1])
     except NoiseError as error:
         sys.exit(f"noise: {error}")
 

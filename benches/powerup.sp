@@ -14,7 +14,8 @@ locsine power-up: supply ramp at code 8, tone, sinad, settling and power
 
 .option method=gear reltol=5e-4
 .save v(outp) v(outn) v(vdda) v(vddd) i(vdda) i(vddd)
-.tran {1/tone/64} {tstop}
+* steps of at most 200 ps, so that no step lands across a clock edge
+.tran {1/tone/64} {tstop} 0 200p
 
 .control
 run

@@ -19,6 +19,8 @@ PERIODS = 4
 STOP = SETTLE + PERIODS / TONE
 TARGET_VPP = 0.2
 MAX_POINTS = 40000
+# a step of at most a sixteenth of the clock period, so that no step lands across a clock edge
+MAX_STEP = 200e-12
 CORE = "locsine_tvt"
 FINAL_RECORD = "tone_final.txt"
 
@@ -30,10 +32,14 @@ DECK = """* locsine tone at code {code}, {corner}, {label} netlist
 .include {root}/benches/reference.inc
 .param code={code} vstart={{vdd}} tramp=1n trst=2n clockon=1 resetdc=0
 .include {root}/benches/stimulus.inc
+.include {root}/benches/nodeset.inc
 .option method=gear reltol=1e-3
 .save v(outp) v(outn) v(vcm) v(xdut.xp) v(xdut.xn) v(xdut.yp) v(xdut.yn)
-.tran {step:.6g} {stop:.6g}
+.tran {step:.6g} {stop:.6g} 0 {maxstep:.6g}
 .control
+* the operating point by a transient from the nodesets, since gmin and source stepping fail at some
+* slow, cold codes
+optran 0 0 0 10n 2u 0
 run
 let points = length(time)
 print points
@@ -97,7 +103,7 @@ class Run:
         deck.write_text(DECK.format(code=code, corner=os.environ.get("SIGNOFF_CORNER", "?"), label=self.label,
                                     header=os.environ["SIGNOFF_HEADER"], netlist=self.netlist, root=ROOT,
                                     stdcells=Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice",
-                                    step=1 / TONE / POINTS, stop=STOP, record=record.name))
+                                    step=1 / TONE / POINTS, stop=STOP, maxstep=MAX_STEP, record=record.name))
         before = resource.getrusage(resource.RUSAGE_CHILDREN)
         with open(log, "w") as stream:
             done = subprocess.run(["ngspice", "-b", deck.name], cwd=self.folder, stdout=stream, stderr=subprocess.STDOUT)

@@ -2,8 +2,9 @@ Design review
 =============
 
 The plan was reviewed twice before circuit work, by reviewers who had only the specification and
-the plan. Each finding below is a failing case that they worked through by hand, with the fix that
-was taken and the bench or record of this project that now covers it.
+the plan, and the first circuit was reviewed once it ran at every corner. Each finding below is a
+failing case, with the fix that was taken and the bench or record of this project that now covers
+it.
 
 Review of the plan
 ------------------
@@ -82,11 +83,70 @@ Second review of the plan
        tails and decoupling of the time-variant transconductor without layout.
      - would hide layout effects
      - The whole of locsine_tvt is the drawn cell, held to DRC, LVS and extraction in a
-       configuration of kind analog, and its extracted netlist runs in the tone bench. Not drawn yet.
-     - pending item drawn_tvt
+       configuration of kind analog, and its extracted netlist runs in the tone bench.
+     - signoff/locsine_tvt.toml (DRC, LVS, extraction, step levels of the drawn cell); tone bench
    * - A common-mode loop checked at code 8 alone misses the margin lost at code 14, where the slow
        corners trim to.
      - likely miss of the cmfb_pm row
      - The cmfb bench breaks each loop at every code from 1 to 14 and prints the lowest margin of
        each loop.
      - row cmfb_pm
+
+Review of the first circuit
+---------------------------
+
+The first circuit was reviewed from its netlists and records, a run of the continuous integration
+on a clean clone, and reruns of the noise bench with each device's own noise terms, node
+admittances at 1 kHz and operating points at each corner's trimmed code.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 12 30 24
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - The tone bench analysed 300 to 500 ns, under four of the biquad's 80 ns time constants. The
+       decaying envelope put -46 to -51 dBc into the 15 and 25 MHz bins and biased the amplitude by
+       -0.06 to -0.13 dB.
+     - corrupts THD, SFDR and amplitude
+     - The tone bench runs 850 ns and analyses the four whole periods after 650 ns; the power-up
+       bench analyses the same periods.
+     - tone bench; spectrum plot of the datasheet (largest bin away from the tone and its
+       harmonics printed as skirt_dbc)
+   * - Integrator gain 5Gu/Go was 13 to 37, because the fold's 0.3 um NMOS cascodes carried 89% of
+       each node's conductance and sat in triode at ss_hot, code 14.
+     - blocks the amplitude row
+     - Fold node moved above the integrator nodes, PMOS common gates into cascoded NMOS pull-downs
+       with 1.5 um cascodes.
+     - ac record (integrator gain at each trimmed code); op record
+   * - The series rppd with each integrating capacitor gave a lead set by R C alone, which moved
+       0.81 to 1.23 times over the passive corners and could not follow the fold pole.
+     - blocks the amplitude row
+     - Most of the lead is now a gate capacitance in strong inversion into each pull-down cascode's
+       source, which scales with the trimmed transconductance as the fold pole does; a 145 ohm series
+       resistor is kept.
+     - ac record; crossings record (tt with slow and fast passives); amplitude row
+   * - x sat 72 to 85 mV above vcm at three corners, because the sinks had to find 7 to 12 uA beyond
+       their share and the degenerated detector turned it into offset.
+     - blocks the amplitude row
+     - Four fifths of each pull-down fixed and matched to the fold source, the loop on the last
+       fifth with a fourfold current gain.
+     - ac record (x and y common mode); tone bench (x and y common mode of every run)
+   * - At ff_cold and ss_hot the fold sinks, loads and returns gave 74 to 76% of the output noise
+       power.
+     - blocks the noise row
+     - One degenerated long return per fold node in place of one in each unit, degenerated PMOS
+       fold sources, units of eight input-array cells; the capacitance stays 1.5 pF per side.
+     - noise row at the trimmed code; runs/noise.md (split by device role)
+   * - At ss_hot the amplitude peak sat at code 14, next to code 15, which the search refuses.
+     - yield loss in trim
+     - Tuning law (14 + code)/(29 - code) with the ratio of units set so that every corner peaks
+       inside codes 2 to 13.
+     - ac record; crossings record; mismatch record
+   * - The spectrum code analysed a record one sample short of whole periods without error.
+     - corrupts a figure silently
+     - The spectrum code refuses records that are not whole periods, and every caller asks it for
+       the window.
+     - spectrum tests

@@ -78,3 +78,77 @@ Tail gate line against the pads
 With gate vias on, the kit's two-finger generator put the tails' metal-2 gate line 0.105 um from
 the pads, a spacing error (M2.b) in the KLayout deck. The gate line stays on metal 1, the vias
 sit over the gates, and the metal-2 landings are 0.74 um by 0.2 um to meet the minimum area (M2.d).
+
+Tone record analysed before the biquad settled
+----------------------------------------------
+
+The first tone bench analysed 300 to 500 ns of each transient, under four of the biquad's
+80 ns time constants (2Q/w0). The decaying envelope put -46 to -51 dBc into the 15 and 25 MHz
+bins, about -56 dBc into the harmonic bins at ff_cold, and biased the amplitude by -0.06 to
+-0.13 dB; the spectrum fell 20 dB a decade on each side of the tone. The bench now runs 850 ns
+and analyses the four whole periods after 650 ns, eight time constants in; the power-up bench
+analyses the same four periods of a 950 ns run. On the first circuit the settled record gave
+THD -68.2 dBc, SFDR 68.3 dB and the largest bin away from the tone and its harmonics at
+-84.7 dBc at tt, code 9 (make tone, 2026-12-21 23:31 UTC).
+
+Spectrum of a record that is not whole periods
+----------------------------------------------
+
+The spectrum code accepted a record one sample short of whole periods and reported an SFDR of
+35 dB for a tone whose harmonics were 46 dB down: the leakage of the cut period fills the
+neighbouring bins. It now refuses any record that does not hold a whole number of periods of
+the tone, and every caller (tone, power-up and plot) asks it for the record's window; unit
+tests hold a short record, a long record and a whole one.
+
+Noise taken at one code at every corner
+---------------------------------------
+
+The noise bench ran code 8 at every corner, not the code that the trim chooses there, so its
+figure at ss_hot and ff_cold came from a biquad off 20 MHz. It now sweeps the codes at 20 MHz
+in the same deck, takes the code of largest gain and runs .noise there, and prints the code. On
+the first circuit that gave 672, 615.6, 572 and 698.6 uVrms at tt, ss_hot, ss_cold and ff_cold
+at codes 9, 13, 13 and 4 (make noise, runs/noise.md of the first circuit).
+
+Noise plot named after the code sweep
+-------------------------------------
+
+With the code sweep's ac analyses in the same control block, ngspice numbers the integrated
+noise plot on from the ac plots, so a deck that names it (setplot noise2) read the wrong plot.
+The bench leaves the integrated plot current after .noise and names no plot.
+
+Tone transient stopped at a clock edge
+--------------------------------------
+
+On a clean clone the tone bench of the first circuit stopped at 77 ns of its ff_cold run at
+code 8 (timestep too small at a clock edge, with the node clk named), so the THD, amplitude and
+trim rows had no value at ff_cold and the sign-off failed (.ci/run on 2026-12-22). The same deck
+runs through with the step held to at most 200 ps, a sixteenth of the clock period, at about 10%
+more CPU time. The tone and power-up benches now set that limit. With the redesigned fold the
+operating point at full supply failed at ss_cold, code 8, and, with starting values for the
+integrator, fold and output nodes, still at code 10: gmin and source stepping both gave up. The tone
+bench now takes the operating point by a 2 us transient from those starting values (optran), which
+converges at that code in 10 s.
+
+Noise row over three circuits
+-----------------------------
+
+The first circuit gave 557.7 to 708.7 uVrms (signoff run of 2026-12-21 20:30 UTC, code 8 at every
+corner) and 572 to 698.6 uVrms at the trimmed codes (noise bench with the code sweep, first
+circuit), against 400 uVrms. Its fold sinks, loads and returns gave about three quarters of the
+noise power, because the fold node sat below the integrator nodes with no room to degenerate them
+and every unit had a return of its own.
+
+The second circuit moved the fold node about 0.23 V above the integrator nodes, with degenerated
+PMOS sources feeding PMOS common gates, cascoded NMOS pull-downs, one long degenerated return per
+node and units of eight input-array cells. It gave 411.1 uVrms at tt and 414.4 uVrms at ff_cold
+(the noise bench of this revision on that circuit's netlists, `signoff sim signoff/locsine.toml
+noise --corner tt,ff_cold --schematic`, 2026-12-22 05:15 UTC).
+
+The third circuit, this revision, lengthened the pull-down cascodes to 1.5 um and shortened the
+phase-lead bias. It gives 365.9 to 436.3 uVrms, worst at ss_hot code 11 (make noise, 2026-12-22
+05:12 UTC). The fold pull-downs give 28 to 34% of the noise power, the returns 11 to 13% and the
+fold sources 7.5 to 10%, against 37 to 43% from the transconductors. The pull-downs carry the whole
+fold branch of about 25 uA, which must stay above the peak integrating current (up to 17 uA at
+the slow corners), and they sit 0.17 V above ground under their cascodes, so at 1.14 V there is no
+room to degenerate them. The capacitance is held at about 1.5 pF per side, so the noise row stays
+open with 436.3 uVrms as its best figure.

@@ -24,8 +24,8 @@ def test_whole_device_vectors_are_left_out():
 
 def test_split_known_answer():
     result = split(read_terms(CASES / "noise_terms.txt"), TYPES)
-    assert result.power["fold sinks"] == pytest.approx(1.2e-4**2 + 3e-4**2, rel=1e-9)
-    assert result.flicker["fold sinks"] == pytest.approx(1.2e-4**2, rel=1e-9)
+    assert result.power["fold sources"] == pytest.approx(1.2e-4**2 + 3e-4**2, rel=1e-9)
+    assert result.flicker["fold sources"] == pytest.approx(1.2e-4**2, rel=1e-9)
     assert result.power["unit pairs"] == pytest.approx(2e-4**2 + 1e-4**2, rel=1e-9)
     assert result.power["input transconductor degeneration"] == pytest.approx(1e-8, rel=1e-9)
     assert result.power["reference source resistors"] == pytest.approx(4.9e-9, rel=1e-9)
@@ -45,15 +45,19 @@ def test_missing_term_fails_the_sum():
 @pytest.mark.parametrize(
     "device, expected",
     [
-        ("n.xdut.xfx.xmsp.nsg13_lv_nmos", "fold sinks"),
+        ("n.xdut.xfx.xmsp.nsg13_lv_pmos", "fold sources"),
+        ("n.xdut.xfx.xrsn.nr1", "fold sources"),
+        ("n.xdut.xfx.xmgp.nsg13_lv_pmos", "fold common gates"),
         ("n.xdut.xfx.xmcn.nsg13_lv_nmos", "fold cascodes"),
-        ("n.xdut.xfx.xmlp.nsg13_lv_pmos", "fold loads"),
-        ("n.xdut.xfx.xmkn.nsg13_lv_pmos", "load cascodes"),
+        ("n.xdut.xfx.xmbp.nsg13_lv_nmos", "fold pull-downs"),
+        ("n.xdut.xfx.xmfn.nsg13_lv_nmos", "fold pull-downs"),
+        ("n.xdut.xfx.xmlp.nsg13_lv_nmos", "phase lead"),
+        ("r.xdut.xfx.xclp.r1", "phase lead"),
         ("n.xdut.xgb.xmp.nsg13_lv_pmos", "unit pairs"),
         ("n.xdut.xgb.xmtn.nsg13_lv_pmos", "unit tails"),
         ("n.xdut.xgb.xrs.nr1", "unit degeneration"),
-        ("n.xdut.xgb.xmrp.nsg13_lv_nmos", "returns"),
         ("n.xdut.xmrxp.nsg13_lv_nmos", "returns"),
+        ("n.xdut.xrryn.nr1", "returns"),
         ("n.xdut.xtvt.xmp2.nsg13_lv_pmos", "input transconductor pairs"),
         ("n.xdut.xtvt.xmt0n.nsg13_lv_pmos", "input transconductor tails"),
         ("n.xdut.xtvt.xsin3z.nsg13_lv_nmos", "input transconductor switches"),

@@ -51,8 +51,8 @@ open row with its reason. The block records are `runs/ac.md` (f0 and Q for every
 
 ## Tools and set-up
 
-The project needs the machine's ngspice, Yosys (with read_slang), the IHP SG13G2 kit under
-`PDK_ROOT`, Python 3 and `signoff`, the tested sign-off command. `signoff run` judges every row of
+The project needs the machine's ngspice, Yosys (with read_slang), Magic, the IHP SG13G2 kit under
+`PDK_ROOT`, Python 3, the klayout module of `$PYTHON_EXE` and `signoff`, the tested sign-off command. `signoff run` judges every row of
 the specification on the transistors; its last line is the verdict, and only a last line of
 `SIGNOFF PASS` is signed off. While rows stay open it ends `SIGNOFF OPEN`, and `signoff/pending`
 lists each open row with its best figure.
@@ -64,18 +64,24 @@ Two commands do all the set-up:
 | `make tone` | builds the sequencer, runs the tone bench at the typical corner (trim search, THD, amplitude, trim code) and writes `build/tone_spectrum.png` |
 | `make test` | the test command: builds everything from source, runs the Python tests, then `signoff run` on every configuration in `signoff/`, and prints `signoff/pending` |
 
-`make ac`, `make gm` and `make op` run the block benches that no row locks and write their records
-to `runs/`.
+Benches that no row locks write their records to `runs/`, each with the command and date that made
+it: `make ac` (f0, Q, tone gain, integrator gain and common mode at every code and corner), `make gm`
+(the unit transconductor), `make op` (least margin of every device over a whole-circuit transient),
+`make crossings` (the shortest block benches at the crossings of transistor, passive and supply
+corners), `make noise` (the noise split by device role) and `make mismatch` (the tone bench at tt
+over 10 fixed-seed mismatch samples, each with its own trim). `make layout` draws the time-variant
+transconductor with Magic into `build/layout/`, and `make layout-png` draws its picture.
 
 ## Contents
 
 | Folder | Contents |
 |---|---|
 | `netlist/` | one block a file: locsine (top), tvt, gm, fold, cmfb, bias, buffer |
+| `layout/` | the Magic script that draws locsine_tvt from the kit's device generators, and its helpers |
 | `rtl/` | the sequencer and the scripts that turn its synthesis into a SPICE netlist of kit cells |
 | `benches/` | decks and command benches of the specification's rows, and the block benches |
 | `locsine/` | spectrum of a coherent record and the production trim search |
-| `signoff/` | configuration, the locked limits, the pending list |
+| `signoff/` | configurations of the whole macro and of the drawn core, the locked limits, the pending list |
 | `tests/` | Python tests, their cases, and the planted faults |
-| `doc/` | datasheet, design review, design failures |
-| `runs/` | records of the block benches |
+| `doc/` | datasheet, design review, design failures, plots |
+| `runs/` | records of the block benches, the noise split, the mismatch run and the crossings |

@@ -1,6 +1,6 @@
 # noise
 
-Made by `make noise` (`python3 benches/noise_roles.py`) on 2026-12-21 23:44 UTC, which runs
+Made by `make noise` (`python3 benches/noise_roles.py`) on 2026-12-22 05:12 UTC, which runs
 `signoff sim signoff/locsine.toml noise --corner CORNER --schematic` at each corner.
 
 Integrated differential output noise from 10 kHz to 200 MHz, an estimate from .noise of the
@@ -10,37 +10,38 @@ noise terms (channel, flicker, gate and series resistances of the MOS; body and 
 resistors), added in power; the share is of the total noise power. Roles are read from the instance
 paths, and a device that fits none is counted under other.
 
-| role | tt (code 9) uVrms | share (%) | ss_hot (code 13) uVrms | share (%) | ss_cold (code 13) uVrms | share (%) | ff_cold (code 4) uVrms | share (%) |
+| role | tt (code 7) uVrms | share (%) | ss_hot (code 11) uVrms | share (%) | ss_cold (code 11) uVrms | share (%) | ff_cold (code 3) uVrms | share (%) |
 |---|---:|---:|---:|---:|---:|---:|---:|---:|
-| unit pairs | 192.5 | 8.2 | 169.9 | 7.6 | 158.4 | 7.7 | 214.9 | 9.5 |
-| unit tails | 132.4 | 3.9 | 136.5 | 4.9 | 123.1 | 4.6 | 112.3 | 2.6 |
-| unit degeneration | 112.6 | 2.8 | 100.3 | 2.7 | 91.8 | 2.6 | 111.6 | 2.6 |
-| returns | 260.3 | 15.0 | 245.0 | 15.8 | 225.4 | 15.5 | 262.6 | 14.1 |
-| fold sinks | 400.3 | 35.5 | 360.1 | 34.2 | 341.6 | 35.7 | 416.8 | 35.6 |
-| fold cascodes | 35.2 | 0.3 | 30.3 | 0.2 | 28.0 | 0.2 | 40.9 | 0.3 |
-| fold loads | 354.7 | 27.9 | 318.6 | 26.8 | 293.7 | 26.4 | 378.2 | 29.3 |
-| load cascodes | 16.6 | 0.1 | 22.1 | 0.1 | 15.0 | 0.1 | 18.2 | 0.1 |
-| CMFB | 5.1 | 0.0 | 11.9 | 0.0 | 15.3 | 0.1 | 6.6 | 0.0 |
-| bias | 1.8 | 0.0 | 8.2 | 0.0 | 9.8 | 0.0 | 2.1 | 0.0 |
-| input transconductor pairs | 90.2 | 1.8 | 79.3 | 1.7 | 72.1 | 1.6 | 101.9 | 2.1 |
-| input transconductor tails | 75.2 | 1.3 | 75.1 | 1.5 | 72.1 | 1.6 | 66.9 | 0.9 |
-| input transconductor degeneration | 61.1 | 0.8 | 53.5 | 0.8 | 52.3 | 0.8 | 62.0 | 0.8 |
-| input transconductor switches | 29.0 | 0.2 | 33.9 | 0.3 | 34.4 | 0.4 | 24.8 | 0.1 |
+| unit pairs | 191.2 | 22.3 | 202.1 | 21.5 | 168.5 | 21.2 | 193.7 | 22.7 |
+| unit tails | 101.5 | 6.3 | 136.7 | 9.8 | 114.5 | 9.8 | 79.0 | 3.8 |
+| unit degeneration | 102.3 | 6.4 | 119.0 | 7.4 | 100.8 | 7.6 | 91.9 | 5.1 |
+| returns | 140.9 | 12.1 | 144.1 | 10.9 | 123.5 | 11.4 | 146.1 | 12.9 |
+| fold sources | 119.5 | 8.7 | 119.9 | 7.5 | 101.2 | 7.6 | 128.4 | 10.0 |
+| fold common gates | 16.3 | 0.2 | 18.4 | 0.2 | 14.5 | 0.2 | 16.3 | 0.2 |
+| fold cascodes | 32.8 | 0.7 | 36.9 | 0.7 | 28.4 | 0.6 | 32.8 | 0.7 |
+| fold pull-downs | 226.6 | 31.4 | 233.4 | 28.6 | 194.0 | 28.1 | 237.9 | 34.2 |
+| phase lead | 21.0 | 0.3 | 18.3 | 0.2 | 18.3 | 0.2 | 23.7 | 0.3 |
+| CMFB | 4.9 | 0.0 | 5.1 | 0.0 | 4.2 | 0.0 | 5.2 | 0.0 |
+| bias | 0.8 | 0.0 | 1.6 | 0.0 | 1.0 | 0.0 | 1.1 | 0.0 |
+| input transconductor pairs | 78.3 | 3.7 | 82.8 | 3.6 | 69.0 | 3.6 | 79.0 | 3.8 |
+| input transconductor tails | 47.1 | 1.4 | 61.4 | 2.0 | 51.8 | 2.0 | 39.5 | 0.9 |
+| input transconductor degeneration | 45.4 | 1.3 | 52.8 | 1.5 | 44.5 | 1.5 | 40.5 | 1.0 |
+| input transconductor switches | 21.3 | 0.3 | 31.0 | 0.5 | 28.6 | 0.6 | 16.0 | 0.2 |
 | input transconductor decoupling | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 |
-| integrator series resistors | 39.3 | 0.3 | 39.7 | 0.4 | 36.2 | 0.4 | 37.8 | 0.3 |
-| integrating capacitors | 0.7 | 0.0 | 0.7 | 0.0 | 0.6 | 0.0 | 0.7 | 0.0 |
-| buffer | 94.1 | 2.0 | 104.7 | 2.9 | 87.5 | 2.3 | 89.7 | 1.6 |
+| integrator series resistors | 31.2 | 0.6 | 37.3 | 0.7 | 31.6 | 0.7 | 27.4 | 0.5 |
+| integrating capacitors | 0.6 | 0.0 | 0.7 | 0.0 | 0.6 | 0.0 | 0.6 | 0.0 |
+| buffer | 84.2 | 4.3 | 95.2 | 4.8 | 80.1 | 4.8 | 79.8 | 3.8 |
 | sequencer | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 |
-| reference source resistors | 15.5 | 0.1 | 13.8 | 0.1 | 13.0 | 0.1 | 16.5 | 0.1 |
-| other bench source resistors | 0.1 | 0.0 | 0.6 | 0.0 | 0.6 | 0.0 | 0.2 | 0.0 |
-| sum of the roles | 672.0 | 100.0 | 615.6 | 100.0 | 572.0 | 100.0 | 698.6 | 100.0 |
-| onoise_total | 672.0 | 100.0 | 615.6 | 100.0 | 572.0 | 100.0 | 698.6 | 100.0 |
+| reference source resistors | 11.3 | 0.1 | 12.6 | 0.1 | 10.7 | 0.1 | 10.6 | 0.1 |
+| other bench source resistors | 0.1 | 0.0 | 0.1 | 0.0 | 0.0 | 0.0 | 0.1 | 0.0 |
+| sum of the roles | 404.5 | 100.0 | 436.3 | 100.0 | 365.9 | 100.0 | 406.8 | 100.0 |
+| onoise_total | 404.5 | 100.0 | 436.3 | 100.0 | 365.9 | 100.0 | 406.8 | 100.0 |
 
 | corner | code | noise_uvrms (bench) | roles against onoise_total (%) | 1/f share of the power (%) |
 |---|---|---:|---:|---:|
-| tt | 9 | 672.0 | +0.000 | 5.5 |
-| ss_hot | 13 | 615.6 | -0.000 | 7.3 |
-| ss_cold | 13 | 572.0 | +0.000 | 6.7 |
-| ff_cold | 4 | 698.6 | +0.000 | 4.2 |
+| tt | 7 | 404.5 | +0.000 | 1.4 |
+| ss_hot | 11 | 436.3 | -0.000 | 1.7 |
+| ss_cold | 11 | 365.9 | -0.000 | 1.6 |
+| ff_cold | 3 | 406.8 | -0.000 | 1.1 |
 
 Devices that fit no role: none.
