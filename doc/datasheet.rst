@@ -118,115 +118,65 @@ filter's f0, and that is done with one code for the whole macro. The amplitude i
 follows from the reference pair, the ratio of the input transconductance to the damping
 transconductance, and the buffer gain, so Q must hold its value at every corner's trimmed code.
 
-At 1.14 V the stack under and over each integrator node is the binding constraint. Each pair needs
-its tail, its gate-source voltage and the signal peak above vcm, and each node needs a cascode and
-a sink below it. With the kit's saturation voltages (0.12 to 0.2 V in moderate inversion) and the
-trim raising currents about 1.75 times at ss_hot, the four devices and the 112 mV swing leave no
-room for sink degeneration. The fold budget at each corner's trimmed code, at the operating point
-of the whole circuit with the input held at level 4:
-
-.. list-table:: Whole-circuit operating point at each corner's trimmed code, fold of node x
-   :header-rows: 1
-
-   * - Corner (code)
-     - Fold branch (uA)
-     - Cascode gm (mS)
-     - Sink (uA)
-     - Fold node (V)
-     - Sink / cascode vdss (V)
-     - Node x common mode (V)
-     - Q
-     - Noise (uVrms)
-   * - tt (9)
-     - 73
-     - 1.35
-     - 84
-     - 0.162
-     - 0.136 / 0.129
-     - 0.472
-     - 4.78
-     - 670
-   * - ss_hot (14)
-     - 113
-     - 1.49
-     - 120
-     - 0.255
-     - 0.174 / 0.169
-     - 0.402
-     - 3.12
-     - 629
-   * - ss_cold (13)
-     - 76
-     - 1.50
-     - 88
-     - 0.164
-     - 0.126 / 0.118
-     - 0.471
-     - 4.23
-     - 558
-   * - ff_cold (4)
-     - 54
-     - 1.17
-     - 63
-     - 0.123
-     - 0.122 / 0.116
-     - 0.486
-     - 5.70
-     - 709
-
-The operating points are from DC solutions with the input held at level 4 (vcm 0.40 V); Q is from
-the ac record, the noise from the signoff run. The node sits 70 to 86 mV above vcm at three corners
-because the common-mode detector's gain is low (see the design failures), and the sink margin at
-ff_cold and the cascode margin at ss_hot are gone at the signal peaks (op record).
-
-The noise follows the same budget. The fold sinks carry the pair currents as well as their own,
-so with no room for degeneration their noise adds to the pairs' own. At the specified 1.5 pF per
-side the integrated output noise is 558 to 709 uVrms over the corners, against a row of 400 uVrms. Output noise of an
-OTA-C biquad at fixed Q scales as 1/sqrt(C) when every current and width scales with C, so meeting
-the row with this topology needs about 3.5 times the capacitance. The capacitance stays at
-1.5 pF in this revision and the noise row stays open; a change of capacitance is recorded before it
-is made.
+At 1.14 V the stack over and under each integrator node is the binding constraint, and the noise of
+the fold stage that closes each node is the binding cost. The fold branch must carry more than the
+peak current into the integrating capacitor, about 17 uA at the slow corners, so the fold devices
+cannot be made quiet by starving them, and the capacitance is held at about 1.5 pF per side.
 
 The filter
 ~~~~~~~~~~
 
-The biquad has two integrator node pairs, x and y, each with its own folded-cascode stage,
-common-mode loop and 1.5 pF of cap_cmim from each node to ground. With Gm the current into one
-node per volt of differential input, f0 = GmC / (pi C) and Q = GmC / GmB with GmC = GmD. With
-C near 1.7 pF including devices and wiring, f0 = 20 MHz needs a unit transconductance Gu near
-21 uS. GmB is one unit, GmC and GmD five each, each built from repeated unit instances.
+The biquad has two integrator node pairs, x and y, each with its own fold stage, common-mode loop
+and 1.5 pF of cap_cmim from each node to ground. With Gm the current into one node per volt of
+differential input, f0 = GmC / (pi C) and Q = GmC / GmB with GmC = GmD. GmB is two units and GmC
+and GmD ten each. A unit is eight cells of the input array: a PMOS pair (3.84 um / 1 um) with split
+tails and a 47.5 um rppd between its sources. The unit current tunes Gu with an exponent of 0.38 to
+0.47, and its HD3 at 112 mV peak is -35.8 dB at ff_cold and -41.9 to -50.1 dB elsewhere (gm record).
 
-A unit is a PMOS pair in moderate inversion (6 um / 1 um), with split tails and an rppd of about
-16 kohm between its sources, and NMOS returns that take its tail current back out of the fold node.
-With gm R near 1 the unit's HD3 at 112 mV peak is -49.6 dB at tt and -42.7 dB at ff_cold, while the
-bias current still tunes Gu with an exponent of 0.37 to 0.60 (gm record).
+The pair currents of each node meet at a fold node near 0.6 V (0.58 V at ff_cold to 0.65 V at
+ss_cold), where a degenerated PMOS source adds 25 uA at 27 C and one long degenerated NMOS return
+takes the tail currents back out. PMOS common gates carry the branch and the signal down into the
+integrator node, which cascoded NMOS pull-downs hold (1.5 um cascodes). Four fifths of each pull-down
+are fixed and matched to the source; the common-mode loop drives the last fifth with a fourfold
+current gain, so the node pairs stay within 10.5 mV of vcm in every run of the trim search at the
+four corners (tone bench).
 
-Each fold carries 63 uA a branch at code 8, which puts its pole near 1 GHz, and a series rppd of
-about 185 ohm with each integrating capacitor supplies the phase lead that puts Q at 4.8 at tt,
-code 9. Over the corners' trimmed codes Q runs from 3.1 (ss_hot) to 5.7 (ff_cold), which is why the
-amplitude row is still open.
+The fold pole's lag is cancelled by a lead that scales with it. A 22 um square cmim from the
+opposite node drives the gate of an NMOS in strong inversion whose drain and source sit on the
+pull-down cascode's source, so its gate capacitance injects a current into the node through the
+cascode. Its gate is held near the supply through a long PMOS in triode. A 145 ohm rppd in series
+with each integrating capacitor adds a smaller lead that grows with the passives.
 
 The bias moves binary segments of 1, 2, 4 and 8 units between the input and the output side of one
-NMOS mirror over a fixed 17 units on each side, so the unit current is iref (17 + code) / (32 - code).
-Each code moves f0 by 2.9 to 4.1%, and codes 1 to 14 reach from 15.4 to 23.3 MHz at tt, 13.1 to
-20.2 MHz at ss_hot, 13.3 to 20.7 MHz at ss_cold and 18.1 to 27.4 MHz at ff_cold (ac record), so
-20 MHz lies inside the range at every corner.
+NMOS mirror over a fixed 14 units on each side, so the unit current is iref (14 + code) / (29 - code).
+Each code moves f0 by 3.4 to 5.1% (1.9% from code 14 to 15 at ss_hot), and every corner's and
+crossing's amplitude peak lies inside codes 2 to 13 (ac record, crossings record).
 
 The input stage
 ~~~~~~~~~~~~~~~
 
-The time-variant transconductor holds 31 unit cells, each a finger of the pair, its tails and its
-share of degeneration at 2.5/31 of a unit transconductance. They form four units of 12, 10, 7 and
-2 cells, whose cumulative levels 12/31, 22/31, 29/31 and 1 stand for sin(k pi/8) with errors of
-1.15%, 0.36% and 1.26%. Every unit stays biased; the sequencer connects its inputs to the reference
-pair, either way round, or to vcm, so one unit switches at each step and the polarity changes only
-at level 0. With the input transconductance 2.5 units, the peak gain is k Q = 2.5 and the reference
-pair sits 42.4 mV apart for the 200 mVpp tone at tt. Each reference line has 2 pF of decoupling.
+The time-variant transconductor holds 31 cells of the same kind as the units', in four units of 12,
+10, 7 and 2 cells, whose cumulative levels 12/31, 22/31, 29/31 and 1 stand for sin(k pi/8) with
+errors of 1.15%, 0.36% and 1.26%. Every unit stays biased; the sequencer connects its inputs to the
+reference pair, either way round, or to vcm, so one unit switches at each step and the polarity
+changes only at level 0. With 31 cells against the 80 of GmD the input ratio is k = 31/80, and the
+reference pair sits 53.6 mV apart for the 200 mVpp tone. Each reference line has 2 pF of decoupling.
+The tail currents of the array leave through the fold stage's return at node x.
 
 The sequencer holds a thermometer code of the level, a direction bit and a polarity bit that is
 clocked on the falling edge, so that it changes only in the middle of the zero step and the output
-gates cannot glitch. It is synthesised with Yosys to the kit's cells (29 cells, 312 transistors),
-and that netlist runs in every whole-circuit simulation.
+gates cannot glitch. It is synthesised with Yosys to the kit's cells, and that netlist runs in every
+whole-circuit simulation.
+
+Layout
+~~~~~~
+
+The time-variant transconductor is drawn by a Magic script from the kit's device generators: its 31
+cells in one mirrored common-centroid row with a dummy at each end, the degeneration as rppd segments
+beside them, the 24 input and polarity switches beside the reference lines, and two 36.5 um cmim
+squares for the reference decoupling. It measures 16002 um2, passes the kit's DRC and LVS, and its
+capacitance-only extraction runs in the tone bench at the code that the search chooses on the
+schematic (signoff/locsine_tvt.toml).
 
 Plots
 -----
