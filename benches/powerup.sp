@@ -14,8 +14,8 @@ locsine power-up: supply ramp at code 8, tone, sinad, settling and power
 
 .option method=gear reltol=5e-4
 .save v(outp) v(outn) v(vdda) v(vddd) i(vdda) i(vddd)
-* steps of at most 200 ps, so that no step lands across a clock edge
-.tran {1/tone/64} {tstop} 0 200p
+* steps of at most 100 ps, a thirty-second of the clock period, so that ngspice does not stop at a clock edge
+.tran {1/tone/64} {tstop} 0 100p
 
 .control
 run

@@ -19,8 +19,9 @@ PERIODS = 4
 STOP = SETTLE + PERIODS / TONE
 TARGET_VPP = 0.2
 MAX_POINTS = 40000
-# a step of at most a sixteenth of the clock period, so that no step lands across a clock edge
-MAX_STEP = 200e-12
+# the largest step, a thirty-second of the clock period; ngspice still stops at a clock edge in a few
+# runs with 200 ps, so a run that stops with too small a step is run once more with the second value
+MAX_STEPS = (100e-12, 50e-12)
 CORE = "locsine_tvt"
 FINAL_RECORD = "tone_final.txt"
 
@@ -100,20 +101,26 @@ class Run:
     def __call__(self, code):
         name = f"tone_{self.label}_{code}"
         deck, log, record = self.folder / f"{name}.sp", self.folder / f"{name}.log", self.record(code)
-        deck.write_text(DECK.format(code=code, corner=os.environ.get("SIGNOFF_CORNER", "?"), label=self.label,
-                                    header=os.environ["SIGNOFF_HEADER"], netlist=self.netlist, root=ROOT,
-                                    stdcells=Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice",
-                                    step=1 / TONE / POINTS, stop=STOP, maxstep=MAX_STEP, record=record.name))
-        before = resource.getrusage(resource.RUSAGE_CHILDREN)
-        with open(log, "w") as stream:
-            done = subprocess.run(["ngspice", "-b", deck.name], cwd=self.folder, stdout=stream, stderr=subprocess.STDOUT)
-        after = resource.getrusage(resource.RUSAGE_CHILDREN)
-        minutes = (after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime) / 60
+        for attempt, max_step in enumerate(MAX_STEPS):
+            deck.write_text(DECK.format(code=code, corner=os.environ.get("SIGNOFF_CORNER", "?"), label=self.label,
+                                        header=os.environ["SIGNOFF_HEADER"], netlist=self.netlist, root=ROOT,
+                                        stdcells=Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice",
+                                        step=1 / TONE / POINTS, stop=STOP, maxstep=max_step, record=record.name))
+            before = resource.getrusage(resource.RUSAGE_CHILDREN)
+            with open(log, "w") as stream:
+                done = subprocess.run(["ngspice", "-b", deck.name], cwd=self.folder, stdout=stream, stderr=subprocess.STDOUT)
+            after = resource.getrusage(resource.RUSAGE_CHILDREN)
+            minutes = (after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime) / 60
 
-        text = log.read_text(errors="replace")
-        bad = [line for line in text.splitlines() if line.lstrip().lower().startswith(("error", "fatal")) or "timestep too small" in line.lower()]
-        if done.returncode != 0 or bad:
-            raise SystemExit(f"ngspice failed at code {code}: {(bad or ['exit code %d' % done.returncode])[0]}; see {log}")
+            text = log.read_text(errors="replace")
+            bad = [line for line in text.splitlines() if line.lstrip().lower().startswith(("error", "fatal")) or "timestep too small" in line.lower()]
+            if done.returncode == 0 and not bad:
+                break
+            stopped = any("timestep too small" in line.lower() for line in bad)
+            if not stopped or attempt == len(MAX_STEPS) - 1:
+                raise SystemExit(f"ngspice failed at code {code}: {(bad or ['exit code %d' % done.returncode])[0]}; see {log}")
+            print(f"{self.label} code {code}: the step fell too small with steps of at most {max_step * 1e12:.0f} ps; "
+                  f"run again with {MAX_STEPS[attempt + 1] * 1e12:.0f} ps", flush=True)
         points = [float(line.split("=")[1]) for line in text.splitlines() if line.startswith("points = ")]
         if not points:
             raise SystemExit(f"no time-point count in {log}")

@@ -123,6 +123,94 @@ the fold stage that closes each node is the binding cost. The fold branch must c
 peak current into the integrating capacitor, about 17 uA at the slow corners, so the fold devices
 cannot be made quiet by starving them, and the capacitance is held at about 1.5 pF per side.
 
+The design aims are closed in one table, at each corner's trimmed code and at the crossings. The
+integrator gain is Gm over each node's loss conductance at 1 kHz, and the margin is the least
+vds - vdsat of any device other than switches, logic and replicas over 200 ns of a whole-circuit
+transient, signal peaks included. The aims are an integrator gain of at least 200, Q within 4% of
+5, both common modes within 15 mV of vcm, the amplitude peak inside codes 2 to 13 and a margin of
+50 mV.
+
+.. list-table:: Design table (schematic; ac, op, crossings and noise records of 2026-12-22; THD from @THDRUN@)
+   :header-rows: 1
+
+   * - Corner (code)
+     - Gain x / y
+     - Q (error)
+     - x / y common mode (mV)
+     - Least margin (mV), devices under 50 mV
+     - THD after trim (dBc), margin (dB)
+     - Noise (uVrms)
+   * - tt (7)
+     - 427 / 276
+     - 4.94 (-1.1%)
+     - -7.0 / -1.4
+     - 27.8 (unit pairs), 51
+     - @THD_tt@
+     - 404.5
+   * - ss_hot (@CODE_ss_hot@)
+     - 305 / 210
+     - 4.90 (-2.0%)
+     - -6.3 / -1.2
+     - 7.6 (fold common gates), 118
+     - @THD_ss_hot@
+     - 436.3
+   * - ss_cold (11)
+     - 671 / 339
+     - 4.88 (-2.3%)
+     - -5.2 / +3.2
+     - 37.2 (buffer sources), 2
+     - @THD_ss_cold@
+     - 365.9
+   * - ff_cold (3)
+     - 401 / 278
+     - 4.92 (-1.6%)
+     - -7.5 / -2.6
+     - 13.3 (unit pairs), 65
+     - @THD_ff_cold@
+     - 406.8
+   * - ss, 0 C, 1.14 V, fast passives (5)
+     - 450 / 295
+     - 5.04 (+0.8%)
+     - -2.5 / +4.8
+     - 37.2 (buffer sources), 2
+     - not run
+     - not run
+   * - ff, 105 C, 1.14 V, slow passives (13)
+     - 39 / 48
+     - 5.08 (+1.7%)
+     - +22.6 / +14.3
+     - -110.7 (returns), 75
+     - not run
+     - not run
+   * - ss, 105 C, 1.14 V, fast passives (6)
+     - 254 / 192
+     - 5.19 (+3.7%)
+     - -9.5 / -2.8
+     - 5.4 (fold common gates), 74
+     - not run
+     - not run
+   * - tt, slow passives (10)
+     - 488 / 291
+     - 4.57 (-8.6%)
+     - -5.1 / -0.4
+     - 32.7 (fold common gates), 46
+     - not run
+     - not run
+   * - tt, fast passives (4)
+     - 365 / 257
+     - 4.90 (-2.0%)
+     - -7.3 / -1.5
+     - 22.2 (unit pairs), 54
+     - not run
+     - not run
+
+The integrator gain, Q and common mode meet their aims at the four corners. Two crossings miss:
+with fast transistors hot at 1.14 V and slow passives the trim reaches code 13, the degenerated
+returns drop 0.38 V and leave saturation with the common gates, and the integrator gain falls to 39;
+with typical transistors and slow passives the series resistors' lead grows with R C and Q falls by
+8.6%, about -0.6 dB of tone. The 50 mV margin is met only at ss_cold, where the buffer's sources
+hold the least. These stand in signoff/pending.
+
 The filter
 ~~~~~~~~~~
 

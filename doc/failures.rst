@@ -123,7 +123,10 @@ On a clean clone the tone bench of the first circuit stopped at 77 ns of its ff_
 code 8 (timestep too small at a clock edge, with the node clk named), so the THD, amplitude and
 trim rows had no value at ff_cold and the sign-off failed (.ci/run on 2026-12-22). The same deck
 runs through with the step held to at most 200 ps, a sixteenth of the clock period, at about 10%
-more CPU time. The tone and power-up benches now set that limit. With the redesigned fold the
+more CPU time, but with that limit the redesigned circuit stopped in the same way at tt, code 3,
+after 27 ns (.ci/run, 2026-12-22 07:05 UTC), and ran through with 100 ps. The tone and power-up
+benches now hold the step to 100 ps, and the tone bench runs a transient that still stops with too
+small a step once more at 50 ps, saying so in its log. With the redesigned fold the
 operating point at full supply failed at ss_cold, code 8, and, with starting values for the
 integrator, fold and output nodes, still at code 10: gmin and source stepping both gave up. The tone
 bench now takes the operating point by a 2 us transient from those starting values (optran), which
@@ -152,3 +155,26 @@ fold branch of about 25 uA, which must stay above the peak integrating current (
 the slow corners), and they sit 0.17 V above ground under their cascodes, so at 1.14 V there is no
 room to degenerate them. The capacitance is held at about 1.5 pF per side, so the noise row stays
 open with 436.3 uVrms as its best figure.
+
+Extracted core louder than the schematic
+----------------------------------------
+
+With the reference pair at 57.2 mV, set from the schematic's trim search, the search found +0.20 dB
+at tt, code 7, and +0.15 dB at ss_hot, code 12, but the tone of the extracted core at the same codes
+was +0.59 dB and +0.56 dB, over the amplitude row (signoff sim signoff/locsine.toml tone at tt and
+ss_hot, 2026-12-22 06:45 UTC). The extracted core adds 41 and 36 fF at the fold nodes of x, where
+the schematic has no wire load of its own, and the slower fold pole lifts Q by about 5%. The search
+stays on the schematic, as the trim program will run on silicon with codes found there, so the
+reference pair is now set for the extracted core, 53.6 mV; the schematic's search figures sit about
+0.4 dB below the extracted ones.
+
+Power-up record still drifting
+------------------------------
+
+In the power-up bench at tt, code 8, the tone's envelope peaks at 218 mVpp 550 ns after the ramp and
+falls by about 0.5 mVpp every 50 ns up to 900 ns (reference pair 57.2 mV), while the tone bench,
+which starts from the operating point, gives 201.4 mVpp at the same code. The phase-lead gates charge
+through their long PMOS with a time constant near 0.6 us, and the supply ramp pulls them down with
+the integrator nodes, so Q stays high for about a microsecond after power-up. The startup row is met
+against either amplitude, but the power-up bench's tone amplitude at code 8 is high by up to 0.6 dB.
+A faster bias for the lead gates is the repair, with the lead re-centred.

@@ -10,11 +10,11 @@ tone. The whole generator is hand-written SPICE on the kit's devices; its sequen
 SystemVerilog synthesised to the kit's standard cells.
 
 ```
- vrefp, vrefn ──► time-variant transconductor ──► x ─┬─ GmB (1 unit, x to x)
-                  4 units, 12:10:7:2 cells           │  GmC (5 units, x to y) ──► y ──► source followers ──► outp, outn
-                     ▲ pos, neg, zero                │  GmD (5 units, y to x) ◄── y         (1 pF across)
- clk, rst_n ──► sequencer (6 flops)             fold stage and CMFB at x and at y, 1.5 pF per side
- iref, trim[3:0] ──► 4-bit segment-swapping bias ──► every unit, fold, CMFB;  untrimmed copy ──► buffer
+ vrefp, vrefn ──► time-variant transconductor ──► x ─┬─ GmB (2 units, x to x)
+                  31 cells in 4 units, 12:10:7:2     │  GmC (10 units, x to y) ──► y ──► source followers ──► outp, outn
+                     ▲ pos, neg, zero                │  GmD (10 units, y to x) ◄── y         (1 pF across)
+ clk, rst_n ──► sequencer (6 flops)             at x and at y: fold stage with phase lead, one return, CMFB; 1.5 pF per side
+ iref, trim[3:0] ──► 4-bit segment-swapping bias ──► every unit, return, fold, CMFB;  untrimmed copy ──► buffer
 ```
 
 ## Results
