@@ -3,8 +3,9 @@ locsine datasheet
 
 locsine makes a 20 MHz differential sinewave of 200 mVpp from a DC reference pair, locked to one
 sixteenth of a 320 MHz clock, for testing ADCs and anti-alias filters on the same die. It is built
-on IHP SG13G2 with sg13_lv devices and runs from 1.14 to 1.26 V over 0 to 105 C. Every figure
-below is from the schematic; no block is drawn yet.
+on IHP SG13G2 with sg13_lv devices and runs from 1.14 to 1.26 V over 0 to 105 C. The time-variant
+transconductor is drawn, and its extracted netlist stands in the whole circuit wherever a figure
+says so; every other block is its schematic.
 
 Ports
 -----
@@ -38,7 +39,7 @@ Ports
      - common mode of both integrators and of the idle input units, 0.40 V
    * - vrefp, vrefn
      - input
-     - reference pair centred on vcm, 42.4 mV apart, source impedance at most 200 ohm
+     - reference pair centred on vcm, 53.6 mV apart, source impedance at most 200 ohm
    * - outp, outn
      - output
      - the tone, into 1 pF differential and 50 fF to ground on each side
@@ -130,7 +131,7 @@ transient, signal peaks included. The aims are an integrator gain of at least 20
 5, both common modes within 15 mV of vcm, the amplitude peak inside codes 2 to 13 and a margin of
 50 mV.
 
-.. list-table:: Design table (schematic; ac, op, crossings and noise records of 2026-12-22; THD from @THDRUN@)
+.. list-table:: Design table (schematic; ac, op, crossings and noise records of 2026-12-22, the op and crossings records at a 57.2 mV reference pair; THD from .ci/run of 2026-12-22 08:24 UTC, extracted core)
    :header-rows: 1
 
    * - Corner (code)
@@ -142,31 +143,31 @@ transient, signal peaks included. The aims are an integrator gain of at least 20
      - Noise (uVrms)
    * - tt (7)
      - 427 / 276
-     - 4.94 (-1.1%)
+     - 4.78 (-4.4%)
      - -7.0 / -1.4
      - 27.8 (unit pairs), 51
-     - @THD_tt@
+     - -54.42, 9.4
      - 404.5
-   * - ss_hot (@CODE_ss_hot@)
-     - 305 / 210
-     - 4.90 (-2.0%)
-     - -6.3 / -1.2
+   * - ss_hot (12)
+     - 323 / 214
+     - 4.80 (-4.1%)
+     - -4.7 / -0.1
      - 7.6 (fold common gates), 118
-     - @THD_ss_hot@
+     - -61.43, 21.4
      - 436.3
    * - ss_cold (11)
      - 671 / 339
-     - 4.88 (-2.3%)
+     - 4.72 (-5.7%)
      - -5.2 / +3.2
      - 37.2 (buffer sources), 2
-     - @THD_ss_cold@
+     - -55.95, 15.9
      - 365.9
    * - ff_cold (3)
      - 401 / 278
-     - 4.92 (-1.6%)
+     - 4.76 (-4.7%)
      - -7.5 / -2.6
      - 13.3 (unit pairs), 65
-     - @THD_ff_cold@
+     - -50.82, 10.8
      - 406.8
    * - ss, 0 C, 1.14 V, fast passives (5)
      - 450 / 295
@@ -204,12 +205,14 @@ transient, signal peaks included. The aims are an integrator gain of at least 20
      - not run
      - not run
 
-The integrator gain, Q and common mode meet their aims at the four corners. Two crossings miss:
-with fast transistors hot at 1.14 V and slow passives the trim reaches code 13, the degenerated
-returns drop 0.38 V and leave saturation with the common gates, and the integrator gain falls to 39;
-with typical transistors and slow passives the series resistors' lead grows with R C and Q falls by
-8.6%, about -0.6 dB of tone. The 50 mV margin is met only at ss_cold, where the buffer's sources
-hold the least. These stand in signoff/pending.
+The integrator gain and common mode meet their aims at the four corners. Q sits 4.1 to 5.7% low on
+the schematic, whose time-variant transconductor carries no wire load; the extracted core adds 41
+and 36 fF at the fold nodes of x, and its trimmed tone is about 0.4 dB (5%) above the schematic's
+at the same code, which puts Q near 5 (tone bench). Two crossings miss: with fast transistors hot
+at 1.14 V and slow passives the trim reaches code 13, the degenerated returns drop 0.38 V and leave
+saturation with the common gates, and the integrator gain falls to 39, and with typical transistors
+and slow passives the series resistors' lead grows with R C and Q falls a further 4%. The 50 mV
+margin is met only at ss_cold. These stand in signoff/pending.
 
 The filter
 ~~~~~~~~~~
@@ -219,7 +222,7 @@ and 1.5 pF of cap_cmim from each node to ground. With Gm the current into one no
 differential input, f0 = GmC / (pi C) and Q = GmC / GmB with GmC = GmD. GmB is two units and GmC
 and GmD ten each. A unit is eight cells of the input array: a PMOS pair (3.84 um / 1 um) with split
 tails and a 47.5 um rppd between its sources. The unit current tunes Gu with an exponent of 0.38 to
-0.47, and its HD3 at 112 mV peak is -35.8 dB at ff_cold and -41.9 to -50.1 dB elsewhere (gm record).
+0.47, and its HD3 at 112 mV peak is -35.8 dB at ff_cold and -41.9 to -51.2 dB elsewhere (gm record).
 
 The pair currents of each node meet at a fold node near 0.6 V (0.58 V at ff_cold to 0.65 V at
 ss_cold), where a degenerated PMOS source adds 25 uA at 27 C and one long degenerated NMOS return

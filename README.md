@@ -19,35 +19,31 @@ SystemVerilog synthesised to the kit's standard cells.
 
 ## Results
 
-Every figure is from the schematic netlists (no block is drawn yet), made by
-`signoff run signoff/locsine.toml` on 2026-12-21 at 20:30 UTC with the netlists of this revision;
-worst corner in bold where a row fails. Corners: tt (1.2 V, 27 C), ss_hot (1.14 V, 105 C),
+The sign-off figures are from `.ci/run` on a clean clone (`signoff run signoff/locsine.toml`),
+2026-12-22 07:18 to 08:24 UTC, on the netlists of this revision. The time-variant transconductor is drawn (`layout/tvt.tcl`), and its extracted netlist
+stands in the whole circuit in every bench of that run except the trim search, which runs on the
+schematic as it will on silicon, and the noise estimate, which the specification takes from the
+schematic. Every other block is its schematic. Corners: tt (1.2 V, 27 C), ss_hot (1.14 V, 105 C),
 ss_cold (1.14 V, 0 C), ff_cold (1.26 V, 0 C).
 
-| Row | Limit | tt | ss_hot | ss_cold | ff_cold | Status |
-|---|---|---|---|---|---|---|
-| THD after trim, typical (dBc) | at most -45 | -60.0 | | | | met |
-| THD after trim (dBc) | at most -40 | -60.0 | -60.5 | -53.5 | -49.7 | met |
-| amplitude after trim (dB re 200 mVpp) | within 0.5 | +0.10 | **-3.65** | -1.62 | +1.72 | open |
-| trim code chosen | | 9 | 13 | 13 | 4 | |
-| trim measurements | at most 6 | 6 | 6 | 6 | 6 | met |
-| amplitude before trim, code 8 (dB) | stretch | -0.15 | -8.45 | -7.40 | -2.78 | printed |
-| SFDR after trim (dB) | stretch, at least 50 | 48.9 | 60.7 | 51.8 | 38.3 | printed |
-| tone at code 8, typical (mVpp) | 178 to 224 | 196.4 | | | | met |
-| SINAD at code 8 (dB) | at least 30 | 45.2 | 56.4 | 37.6 | 41.5 | met |
-| power-up to within 1 dB (ns) | at most 1000 | 300 | 200 | 350 | 350 | met |
-| power, both supplies (mW) | at most 2.5 | 1.04 | | | | met |
-| step levels, 30 mismatch samples (%) | at most 5 | 1.18 to 1.43 | | | | met |
-| output noise, 10 kHz to 200 MHz (uVrms) | at most 400 | 670 | 629 | 558 | **709** | open |
-| CM loop phase margin, codes 1 to 14 (deg) | at least 55 | 76.1 | 76.0 | 76.4 | 74.4 | met |
-| model against transistors (dB) | at most 3 | | | | | not built |
-| sequencer bench, reset, slack, routing | | | | | | not built |
+| Row | Limit | tt | ss_hot | ss_cold | ff_cold | Netlist | Status |
+|---|---|---|---|---|---|---|---|
+| THD after trim (dBc) | at most -45 tt, -40 | -54.42 | -61.43 | -55.95 | -50.82 | extracted core | met |
+| amplitude after trim (dB re 200 mVpp) | within 0.5 | +0.04 | -0.03 | +0.08 | +0.06 | extracted core | met |
+| trim code chosen, measurements | at most 6 | 7, 6 | 12, 6 | 11, 6 | 4, 6 | schematic search | met |
+| amplitude and THD at that code (dB, dBc) | | -0.35, -56.13 | -0.43, -64.16 | -0.39, -57.75 | -0.35, -52.49 | schematic | printed |
+| SFDR after trim (dB) | stretch, at least 50 | 54.42 | 61.53 | 55.98 | 50.83 | extracted core | printed |
+| output noise, 10 kHz to 200 MHz (uVrms) | at most 400 | 412.8 | **444.9** | 373.3 | 415.0 | schematic | open |
+| CM loop phase margin (deg) | at least 55 | 77.5 to 80.3 over the corners | | | | extracted core | met |
+| mismatch, 10 samples at tt (runs/mismatch.md) | | amplitude -0.04 to +0.10 dB, THD -53.95 to -55.20 dBc, codes 7 and 8 | | | | extracted core | printed |
+| model, sequencer bench and flow | | | | | | | not built |
 
 The noise figure is an estimate from .noise with the clock stopped and the sequencer held at
-level 4. The tone figures come from a 4-period record after 300 ns, so part of the filter's
-settling is still in it; it costs SFDR most (the 15 MHz bin at tt). `signoff/pending` holds every
-open row with its reason. The block records are `runs/ac.md` (f0 and Q for every code and corner),
-`runs/gm.md` (unit transconductor) and `runs/op.md` (stack margins), each made by its make target.
+level 4, at the code of largest gain at 20 MHz; `runs/noise.md` splits it by device role. The tone
+figures come from 4 whole periods after 650 ns, eight time constants of the biquad.
+`signoff/pending` holds every open row with its reason, and `signoff/locsine_tvt.toml` signs off the
+drawn core on its own (DRC, LVS, capacitance extraction and the step levels over 30 mismatch
+samples).
 
 ## Tools and set-up
 
