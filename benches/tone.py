@@ -101,11 +101,12 @@ class Run:
     def __call__(self, code):
         name = f"tone_{self.label}_{code}"
         deck, log, record = self.folder / f"{name}.sp", self.folder / f"{name}.log", self.record(code)
+        fields = dict(code=code, corner=os.environ.get("SIGNOFF_CORNER", "?"), label=self.label,
+                      header=os.environ["SIGNOFF_HEADER"], netlist=self.netlist, root=ROOT,
+                      stdcells=Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice",
+                      step=1 / TONE / POINTS, stop=STOP, record=record.name)
         for attempt, max_step in enumerate(MAX_STEPS):
-            deck.write_text(DECK.format(code=code, corner=os.environ.get("SIGNOFF_CORNER", "?"), label=self.label,
-                                        header=os.environ["SIGNOFF_HEADER"], netlist=self.netlist, root=ROOT,
-                                        stdcells=Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice",
-                                        step=1 / TONE / POINTS, stop=STOP, maxstep=max_step, record=record.name))
+            deck.write_text(DECK.format(maxstep=max_step, **fields))
             before = resource.getrusage(resource.RUSAGE_CHILDREN)
             with open(log, "w") as stream:
                 done = subprocess.run(["ngspice", "-b", deck.name], cwd=self.folder, stdout=stream, stderr=subprocess.STDOUT)
@@ -113,10 +114,11 @@ class Run:
             minutes = (after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime) / 60
 
             text = log.read_text(errors="replace")
-            bad = [line for line in text.splitlines() if line.lstrip().lower().startswith(("error", "fatal")) or "timestep too small" in line.lower()]
+            stalls = [line for line in text.splitlines() if "timestep too small" in line.lower()]
+            bad = [line for line in text.splitlines() if line.lstrip().lower().startswith(("error", "fatal")) or line in stalls]
             if done.returncode == 0 and not bad:
                 break
-            stopped = any("timestep too small" in line.lower() for line in bad)
+            stopped = bool(stalls)
             if not stopped or attempt == len(MAX_STEPS) - 1:
                 raise SystemExit(f"ngspice failed at code {code}: {(bad or ['exit code %d' % done.returncode])[0]}; see {log}")
             print(f"{self.label} code {code}: the step fell too small with steps of at most {max_step * 1e12:.0f} ps; "
