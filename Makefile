@@ -67,6 +67,10 @@ $(LAYOUT_GDS): layout/tvt.tcl layout/extblock.py
 	test -s $(BUILD)/layout/magic.gds || { tail $(BUILD)/layout/magic.log; exit 1; }
 	$(KLAYOUT_PYTHON) layout/extblock.py $(BUILD)/layout/magic.gds $@
 
+# the datasheet's curves in doc/, from the records in runs/
+plots: $(VENV)/bin/python
+	$(RUN) python benches/plots.py
+
 # the picture of the layout in doc/
 layout-png: $(LAYOUT_GDS) layout/plot.py
 	PDK_ROOT=$(PDK_ROOT) $(KLAYOUT_PYTHON) layout/plot.py $(LAYOUT_GDS) doc/tvt_layout.png
@@ -82,10 +86,19 @@ test: build-all
 	@status=0; for config in $(CONFIGS); do $(RUN) signoff run $$config || status=1; done; \
 	echo "signoff/pending:"; cat signoff/pending; exit $$status
 
-# the tone bench at the typical corner, with its spectrum
+# the tone bench at one corner (tt unless CORNER is given), recorded in runs/tone_CORNER.md and
+# runs/tone_spectrum_CORNER.csv; about 20 minutes. signoff prints only at the end, so each
+# measurement is shown from the bench's log as it finishes
+CORNER   ?= tt
+TONE_RUN := $(BUILD)/signoff/locsine.sim.tone/spec/tone/$(CORNER)
+
 tone: build-all
-	$(RUN) signoff sim signoff/locsine.toml tone --corner tt
-	$(RUN) python benches/plot_tone.py build/signoff/locsine.sim.tone/spec/tone/tt $(BUILD)/tone_spectrum.png
+	rm -rf $(BUILD)/signoff/locsine.sim.tone
+	@$(RUN) signoff sim signoff/locsine.toml tone --corner $(CORNER) > $(BUILD)/tone_sim.log 2>&1 & sim=$$!; \
+	until [ -f $(TONE_RUN)/command.log ] || ! kill -0 $$sim 2>/dev/null; do sleep 1; done; \
+	tail -n +1 -f --pid=$$sim $(TONE_RUN)/command.log 2>/dev/null; \
+	wait $$sim; status=$$?; cat $(BUILD)/tone_sim.log; exit $$status
+	$(RUN) python benches/record_tone.py $(TONE_RUN) $(CORNER) "make tone CORNER=$(CORNER)"
 
 # block benches recorded under runs/
 ac gm op crossings: build-all
@@ -101,4 +114,4 @@ MISMATCH_JOBS    ?= 2
 mismatch: build-all
 	$(RUN) python benches/mismatch.py $(MISMATCH_SAMPLES) $(MISMATCH_JOBS)
 
-.PHONY: build-all test tone ac gm op crossings noise mismatch layout layout-png
+.PHONY: build-all test tone ac gm op crossings noise mismatch layout layout-png plots

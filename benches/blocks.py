@@ -221,6 +221,11 @@ def ac_lines(sweeps):
     for code in range(16):
         lines.append(f"| {code} | " + " | ".join(f"{rows[code]['f0'] / 1e6:.2f} | {rows[code]['q']:.3f}"
                                                   for rows, _, _ in sweeps.values()) + " |")
+    lines += ["", "Tone gain at 20 MHz, the differential output over the reference pair's differential voltage, for",
+              "every code.", "",
+              "| code | " + " | ".join(sweeps) + " |", "|---|" + "---|" * len(sweeps)]
+    for code in range(16):
+        lines.append(f"| {code} | " + " | ".join(f"{rows[code]['out']:.4f}" for rows, _, _ in sweeps.values()) + " |")
     lines += ["", "The trimmed code is the amplitude peak at 20 MHz at the buffer output, as the trim search",
               "finds it. Tone gain is the 20 MHz output over the reference pair's differential voltage; the",
               "buffer gain is the output over node y. Integrator gain is Gm over the node's loss conductance",

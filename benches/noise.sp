@@ -65,6 +65,11 @@ print noise_code
 let noise_uvrms = onoise_total*1e6
 print noise_uvrms
 print all > noise_terms.txt
+
+* output noise density, from the spectrum plot that noise made just before the integrated one
+setplot previous
+wrdata noise_density.txt onoise_spectrum
+setplot next
 .endc
 
 .end

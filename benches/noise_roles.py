@@ -14,8 +14,11 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
+import numpy as np
+
 ROOT = Path(__file__).resolve().parents[1]
 TERMS = "noise_terms.txt"
+DENSITY = "noise_density.txt"
 PREFIX = "onoise_total"
 TOLERANCE = 0.01
 FLICKER = re.compile(r"flicker|1/f|1overf")
@@ -187,7 +190,17 @@ def run_corner(corner):
         raise NoiseError(f"{corner}: no run log in {folder}") from None
     if not re.search(rf"(?m)^noise {corner}: noise_code=", done.stdout):
         raise NoiseError(f"{corner}: the noise bench failed; see {folder}/run.log")
-    return figures(log), report(folder)
+    return figures(log), report(folder), density(folder)
+
+
+def density(folder):
+    try:
+        data = np.loadtxt(Path(folder) / DENSITY, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise NoiseError(f"{folder}/{DENSITY}: {error}") from None
+    if data.shape[1] != 2 or data.shape[0] < 10 or not np.all(np.isfinite(data)) or not np.all(data[:, 1] > 0):
+        raise NoiseError(f"{folder}/{DENSITY}: not a noise density")
+    return data
 
 
 def table(results):
@@ -233,13 +246,14 @@ def main():
         sys.exit(__doc__)
 
     corners = [corner["name"] for corner in tomllib.loads((ROOT / "signoff/locsine.limits.toml").read_text())["corner"]]
-    results = {}
+    results, spectra = {}, {}
     try:
         # one signoff run a corner, each ngspice run on one thread
         with ThreadPoolExecutor(max_workers=len(corners)) as pool:
-            for corner, result in zip(corners, pool.map(run_corner, corners)):
-                results[corner] = result
-                check(corner, result[1])
+            for corner, (found, result, spectrum) in zip(corners, pool.map(run_corner, corners)):
+                results[corner] = found, result
+                spectra[corner] = spectrum
+                check(corner, result)
     except NoiseError as error:
         sys.exit(f"noise: {error}")
 
@@ -263,6 +277,14 @@ def main():
     lines += ["", "Devices that fit no role: " + ("; ".join(others) if others else "none") + "."]
     (ROOT / "runs").mkdir(exist_ok=True)
     (ROOT / "runs/noise.md").write_text("\n".join(lines) + "\n")
+    with open(ROOT / "runs/noise_density.csv", "w") as stream:
+        stream.write(f"# differential output noise density (V/sqrt(Hz)) at each corner's code; written by make noise on {stamp}\n")
+        stream.write("frequency_hz," + ",".join(spectra) + "\n")
+        frequency = next(iter(spectra.values()))[:, 0]
+        if any(data.shape != (frequency.size, 2) or not np.allclose(data[:, 0], frequency) for data in spectra.values()):
+            sys.exit("noise: the corners' density records have other frequencies")
+        for row, f in enumerate(frequency):
+            stream.write(f"{f:.6g}," + ",".join(f"{data[row, 1]:.5g}" for data in spectra.values()) + "\n")
     print("\n".join(lines))
 
 

@@ -1,6 +1,6 @@
 # ac
 
-Made by `python3 benches/blocks.py ac` (make ac) on 2026-12-22 07:03 UTC.
+Made by `python3 benches/blocks.py ac` (make ac) on 2026-12-22 14:25 UTC.
 
 f0 (MHz) and Q of the biquad at node y for every code, schematic, sequencer outputs held at
 level 4, reference pair 53.6 mV, vcm 0.40 V. Q is the peak over the response at 1 MHz.
@@ -23,6 +23,28 @@ level 4, reference pair 53.6 mV, vcm 0.40 V. Q is the peak over the response at 
 | 13 | 24.94 | 5.137 | 21.11 | 4.883 | 21.77 | 4.802 | 29.17 | 5.716 |
 | 14 | 25.80 | 5.182 | 21.75 | 5.145 | 22.53 | 4.840 | 30.17 | 5.790 |
 | 15 | 26.68 | 5.226 | 22.18 | 5.880 | 23.32 | 4.872 | 31.22 | 5.858 |
+
+Tone gain at 20 MHz, the differential output over the reference pair's differential voltage, for
+every code.
+
+| code | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| 0 | 0.4456 | 0.2422 | 0.2648 | 0.9459 |
+| 1 | 0.5559 | 0.2867 | 0.3161 | 1.2566 |
+| 2 | 0.6982 | 0.3394 | 0.3773 | 1.5717 |
+| 3 | 0.8868 | 0.4035 | 0.4529 | 1.7136 |
+| 4 | 1.1297 | 0.4820 | 0.5469 | 1.6104 |
+| 5 | 1.4143 | 0.5800 | 0.6656 | 1.4103 |
+| 6 | 1.6586 | 0.7029 | 0.8157 | 1.2253 |
+| 7 | 1.7370 | 0.8610 | 1.0077 | 1.0779 |
+| 8 | 1.6293 | 1.0638 | 1.2452 | 0.9639 |
+| 9 | 1.4473 | 1.3059 | 1.4920 | 0.8765 |
+| 10 | 1.2723 | 1.5532 | 1.6701 | 0.8080 |
+| 11 | 1.1250 | 1.7190 | 1.6948 | 0.7525 |
+| 12 | 1.0096 | 1.7214 | 1.5795 | 0.7071 |
+| 13 | 0.9167 | 1.6010 | 1.4084 | 0.6692 |
+| 14 | 0.8423 | 1.4794 | 1.2442 | 0.6371 |
+| 15 | 0.7812 | 1.4472 | 1.1023 | 0.6095 |
 
 The trimmed code is the amplitude peak at 20 MHz at the buffer output, as the trim search
 finds it. Tone gain is the 20 MHz output over the reference pair's differential voltage; the
