@@ -19,14 +19,15 @@ SEQ_SYNTH = \
 	opt_clean -purge; \
 	check -assert; \
 	stat -liberty $(LIBERTY); \
-	write_json $@
+	write_json $(BUILD)/locsine_seq.json; \
+	write_verilog -noattr $(BUILD)/locsine_seq.v
 
-.PHONY: seq
+.PHONY: seq logic
 
-seq: $(BUILD)/locsine_seq.spice
+seq: $(BUILD)/locsine_seq.spice $(BUILD)/locsine_seq.v
 
 # yosys-abc hangs when TMPDIR is long
-$(BUILD)/locsine_seq.json: rtl/locsine_seq.sv Makefile | $(BUILD)
+$(BUILD)/locsine_seq.json $(BUILD)/locsine_seq.v &: rtl/locsine_seq.sv Makefile | $(BUILD)
 	TMPDIR=/tmp $(YOSYS) -q -l $(BUILD)/locsine_seq_yosys.log -p '$(SEQ_SYNTH)'
 
 $(BUILD)/locsine_seq.spice: $(BUILD)/locsine_seq.json rtl/json_to_spice.py $(KIT_SPICE)
@@ -36,6 +37,10 @@ $(BUILD)/locsine_seq.spice: $(BUILD)/locsine_seq.json rtl/json_to_spice.py $(KIT
 
 $(BUILD):
 	mkdir -p $@
+
+# the sequencer's Icarus bench on the RTL and on the synthesised kit cells
+logic: $(BUILD)/locsine_seq.v
+	$(PYTHON) benches/logic.py
 
 # python environment for the benches, plots and tests
 VENV := $(BUILD)/venv
@@ -71,7 +76,7 @@ $(LAYOUT_GDS): layout/tvt.tcl layout/extblock.py
 layout-png: $(LAYOUT_GDS) layout/plot.py
 	PDK_ROOT=$(PDK_ROOT) $(KLAYOUT_PYTHON) layout/plot.py $(LAYOUT_GDS) doc/tvt_layout.png
 
-build-all: $(BUILD)/locsine_seq.spice $(BUILD)/locsine_seq_level4.inc $(BUILD)/locsine_loops.inc $(VENV)/bin/python \
+build-all: $(BUILD)/locsine_seq.spice $(BUILD)/locsine_seq.v $(BUILD)/locsine_seq_level4.inc $(BUILD)/locsine_loops.inc $(VENV)/bin/python \
 	$(LAYOUT_GDS)
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
