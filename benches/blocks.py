@@ -62,16 +62,20 @@ def header(corner):
     return "\n".join(lines) + "\n"
 
 
-def simulate(name, deck):
-    folder = ROOT / "build/blocks" / name
+def simulate(name, deck, base=None):
+    """Run a deck in a folder of its own under base; without base, under build/blocks with a
+    start-up file of its own."""
+    folder = (base or ROOT / "build/blocks") / name
     folder.mkdir(parents=True, exist_ok=True)
     for stale in folder.glob("*.txt"):
         stale.unlink()
-    (folder / ".spiceinit").write_text("set num_threads=1\n" + "".join(
-        f"osdi {path}\n" for path in sorted((KIT / "libs.tech/ngspice/osdi").glob("*.osdi"))))
+    environment = os.environ
+    if base is None:
+        (folder / ".spiceinit").write_text("set num_threads=1\n" + "".join(
+            f"osdi {path}\n" for path in sorted((KIT / "libs.tech/ngspice/osdi").glob("*.osdi"))))
+        environment = os.environ | {"SPICE_USERINIT_DIR": str(folder)}
     (folder / "deck.sp").write_text(deck)
-    done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True,
-                          env=os.environ | {"SPICE_USERINIT_DIR": str(folder)})
+    done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True, env=environment)
     text = done.stdout + done.stderr
     (folder / "run.log").write_text(text)
     bad = [line for line in text.splitlines() if re.match(r"\s*(error|fatal)", line, re.I) or "too small" in line]
@@ -163,8 +167,8 @@ print injx injy
 """
 
 
-def ac_deck(corner, code, hold="", control=SWEEP, reference=True):
-    return AC_DECK.format(name=corner["name"], code=code, header=header(corner), root=ROOT, vcm=VCM,
+def ac_deck(corner, code, hold="", control=SWEEP, reference=True, head=None):
+    return AC_DECK.format(name=corner["name"], code=code, header=head or header(corner), root=ROOT, vcm=VCM,
                           supplies=SUPPLIES, refp=VCM + VREF / 2, refn=VCM - VREF / 2,
                           acref=0.5 if reference else 0, acrefn=-0.5 if reference else 0,
                           hold=hold, control=control.format(tone=TONE))
