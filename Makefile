@@ -101,4 +101,8 @@ MISMATCH_JOBS    ?= 2
 mismatch: build-all
 	$(RUN) python benches/mismatch.py $(MISMATCH_SAMPLES) $(MISMATCH_JOBS)
 
-.PHONY: build-all test tone ac gm op crossings noise mismatch layout layout-png
+# model figures against the reference at each corner, from the model bench's parameters, recorded in runs/sweep.md
+sweep: build-all
+	$(RUN) python benches/sweep.py
+
+.PHONY: build-all test tone ac gm op crossings noise mismatch sweep layout layout-png
