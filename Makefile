@@ -101,4 +101,8 @@ MISMATCH_JOBS    ?= 2
 mismatch: build-all
 	$(RUN) python benches/mismatch.py $(MISMATCH_SAMPLES) $(MISMATCH_JOBS)
 
-.PHONY: build-all test tone ac gm op crossings noise mismatch layout layout-png
+# the sequencer through the kit's OpenROAD flow, timed at the slow and fast Liberty corners
+flow:
+	$(PYTHON) flow/run.py
+
+.PHONY: build-all test tone ac gm op crossings noise mismatch layout layout-png flow

@@ -66,7 +66,10 @@ it: `make ac` (f0, Q, tone gain, integrator gain and common mode at every code a
 `make crossings` (the shortest block benches at the crossings of transistor, passive and supply
 corners), `make noise` (the noise split by device role) and `make mismatch` (the tone bench at tt
 over 10 fixed-seed mismatch samples, each with its own trim). `make layout` draws the time-variant
-transconductor with Magic into `build/layout/`, and `make layout-png` draws its picture.
+transconductor with Magic into `build/layout/`, and `make layout-png` draws its picture. `make flow`
+places and routes the sequencer with the kit's OpenROAD flow in `build/flow/` and prints its worst
+setup and hold slack over the slow and fast Liberty corners and its detailed-route violations, the
+figures of the flow bench.
 
 ## Contents
 
@@ -75,6 +78,7 @@ transconductor with Magic into `build/layout/`, and `make layout-png` draws its 
 | `netlist/` | one block a file: locsine (top), tvt, gm, fold, cmfb, bias, buffer |
 | `layout/` | the Magic script that draws locsine_tvt from the kit's device generators, and its helpers |
 | `rtl/` | the sequencer and the scripts that turn its synthesis into a SPICE netlist of kit cells |
+| `flow/` | the sequencer's OpenROAD configuration, constraints and timing script |
 | `benches/` | decks and command benches of the specification's rows, and the block benches |
 | `locsine/` | spectrum of a coherent record and the production trim search |
 | `signoff/` | configurations of the whole macro and of the drawn core, the locked limits, the pending list |
