@@ -123,4 +123,8 @@ mismatch: build-all
 sweep: build-all
 	$(RUN) python benches/sweep.py
 
-.PHONY: build-all test tone ac gm op crossings noise mismatch sweep layout layout-png plots
+# the sequencer through the kit's OpenROAD flow, timed at the slow and fast Liberty corners
+flow:
+	$(PYTHON) flow/run.py
+
+.PHONY: build-all test tone ac gm op crossings noise mismatch sweep layout layout-png plots flow
