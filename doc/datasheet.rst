@@ -44,10 +44,38 @@ Ports
      - output
      - the tone, into 1 pF differential and 50 fF to ground on each side
 
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - Range
+   * - Supplies vdda and vddd
+     - 1.14 to 1.26 V, equal
+   * - Temperature
+     - 0 to 105 C
+   * - Clock
+     - 320 MHz, full swing, rising edges step the sequence
+   * - Bias current iref
+     - 10 uA at 27 C, proportional to absolute temperature
+   * - Reference pair
+     - 53.6 mV differential about vcm = 0.40 V, source impedance at most 200 ohm
+   * - Load
+     - 1 pF differential and 50 fF from each output to ground
+
+The corners are tt (1.2 V, 27 C), ss_hot (1.14 V, 105 C, slow passives), ss_cold (1.14 V, 0 C,
+slow passives) and ff_cold (1.26 V, 0 C, fast passives).
+
 Results
 -------
 
-.. list-table:: Schematic, signoff run of 2026-12-21 20:30 UTC
+Every figure below names its netlist and the run that made it. The time-variant transconductor
+is drawn, and "extracted" means its capacitance-extracted netlist in the whole circuit with every
+other block as its schematic.
+
+.. list-table:: Extracted core after trim; .ci/run of 2026-12-22 07:18 to 08:24 UTC, and make tone at tt, 14:32 UTC
    :header-rows: 1
 
    * - Row
@@ -56,53 +84,178 @@ Results
      - ss_hot
      - ss_cold
      - ff_cold
-   * - THD after trim (dBc)
-     - at most -45 at tt, -40 elsewhere
-     - -60.0
-     - -60.5
-     - -53.5
-     - -49.7
-   * - Amplitude after trim (dB re 200 mVpp)
+   * - THD, harmonics 2 to 17 (dBc)
+     - at most -45 at tt, -40
+     - -54.42
+     - -61.43
+     - -55.95
+     - -50.82
+   * - Amplitude (dB re 200 mVpp)
      - within 0.5
-     - +0.10
-     - -3.65
-     - -1.62
-     - +1.72
-   * - Trim code chosen, measurements
+     - +0.04
+     - -0.03
+     - +0.08
+     - +0.06
+   * - SFDR (dB)
+     - stretch, at least 50
+     - 54.42
+     - 61.53
+     - 55.98
+     - 50.83
+   * - Trim code, measurements
      - at most 6
-     - 9, 6
-     - 13, 6
-     - 13, 6
+     - 7, 6
+     - 12, 6
+     - 11, 6
      - 4, 6
+
+.. list-table:: Schematic; signoff sim of the powerup, cmfb and steps benches, 2026-12-22 14:29 to 14:41 UTC, noise from make noise, 14:27 UTC, search figures from the .ci/run above
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+   * - Trim search at the chosen code, amplitude (dB) and THD (dBc)
+     -
+     - -0.35, -56.13
+     - -0.43, -64.16
+     - -0.39, -57.75
+     - -0.35, -52.49
+   * - Tone at the default code 8 after power-up (mVpp)
+     - 178 to 224 at tt
+     - 198.71
+     - 121.78
+     - 137.60
+     - 106.17
    * - SINAD at code 8 (dB)
      - at least 30
-     - 45.2
-     - 56.4
-     - 37.6
-     - 41.5
+     - 42.94
+     - 45.94
+     - 44.58
+     - 54.24
    * - Power-up to within 1 dB (ns)
      - at most 1000
-     - 300
-     - 200
-     - 350
-     - 350
+     - 350.8
+     - 500.8
+     - 500.8
+     - 300.8
+   * - Power, both supplies (mW)
+     - at most 2.5 at tt
+     - 0.865
+     - 0.950
+     - 0.704
+     - 0.897
    * - Output noise, 10 kHz to 200 MHz, .noise estimate (uVrms)
      - at most 400
-     - 670
-     - 629
-     - 558
-     - 709
-   * - Common-mode loop phase margin, codes 1 to 14 (deg)
+     - 404.5
+     - 436.3
+     - 365.9
+     - 406.8
+   * - Common-mode loop phase margin (deg)
      - at least 55
-     - 76.1
+     - 77.5
      - 76.0
-     - 76.4
-     - 74.4
+     - 77.7
+     - 76.5
 
-At tt the untrimmed tone at code 8 is 196.4 mVpp and both supplies draw 1.04 mW with the clock
-running. Over 30 mismatch samples at tt the cumulative step levels stay within 1.18 to 1.43% of
-sin(k pi/8). The amplitude and noise rows are not met yet; the model and the sequencer's own bench
-and flow are not built.
+Over 30 mismatch samples at tt the cumulative step levels stay 1.20 to 1.43% from sin(k pi/8)
+against a limit of 5% (steps bench, 14:41 UTC).
+
+.. list-table:: Model against the extracted core at the model's code; model bench, 2026-12-22 14:26 (tt), 15:29 (ff_cold) and 15:34 UTC (ss_hot, ss_cold)
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+   * - Code
+     -
+     - 7
+     - 11
+     - 11
+     - 3
+   * - Model THD (dBc)
+     -
+     - -55.16
+     - -68.55
+     - -60.39
+     - -49.01
+   * - Transistor THD (dBc)
+     -
+     - -54.42
+     - -61.80
+     - -55.95
+     - -49.91
+   * - Agreement (dB)
+     - at most 3
+     - 0.75
+     - **6.74**
+     - **4.45**
+     - 0.91
+
+The sequencer's own figures come from its Icarus bench and its flow (signoff sim of the logic bench,
+2026-12-22 15:33 UTC, and of the flow bench, 17:05 UTC).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Figure
+   * - Bench failures, RTL and kit-cell netlist, 125 checks each
+     - 0
+     - 0
+   * - Outputs unknown after reset
+     - 0
+     - 0
+   * - Setup slack, slow and fast Liberty, 5% derate (ns)
+     - at least 0
+     - 0.128
+   * - Hold slack (ns)
+     - at least 0
+     - 0.191
+   * - Detailed-route violations
+     - 0
+     - 0
+
+Trim program
+------------
+
+The production trim finds the code of largest tone amplitude with at most six measurements. It
+starts at code 8 and narrows a Fibonacci interval that holds codes 0 to 15, and it rejects a part
+whose amplitude is largest at code 0 or 15, because such a part has no interior peak. On a tester
+each probe is one amplitude measurement at the code that the search asks for. Off line it runs on
+a table of measurements:
+
+.. code-block:: text
+
+   python -m locsine.trim measurements.csv
+
+The file holds a header line ``code,amplitude`` and one line for each measured code, the code an
+integer from 0 to 15 and the amplitude a positive number in any unit. A code may appear once. The
+program prints ``code = N``, ``measurements = M`` and each measured amplitude, and it exits with
+status 2 and a message that names the line for a malformed file or a missing code. In the tone
+bench the same search drives whole-circuit transients on the schematic core. At tt it measures
+codes 8, 3, 11, 6, 9 and 7 (runs/tone_tt.md, about 20 minutes with ``make tone``, which shows each
+measurement as it finishes).
+
+Error and noise model
+---------------------
+
+``locsine/model.py`` holds the 16 held levels of the time-variant transconductor as simulated in
+each state, an ideal biquad H(s) whose f0, Q and gain are fitted to the ac response at every code,
+the unit transconductor's cubic fitted over 150 mV, acting inside the biquad's state equations,
+the buffer's gain and cubic, and the rms output noise of .noise. It gives amplitude, THD over
+harmonics 2 to 17, SFDR and SINAD at a code and reference. The model bench takes every parameter
+from block simulations at the corner and runs one whole-circuit transient at the code that the model
+puts nearest the amplitude peak. At tt and ff_cold the two agree within 0.9 dB. At the slow corners
+the unit's own cubic is weak and the transistors show a third harmonic and a second harmonic near
+-78 dBc that the model has no source for, which points at a device near the edge of saturation.
 
 Design
 ------
@@ -269,11 +422,44 @@ squares for the reference decoupling. It measures 16002 um2, passes the kit's DR
 capacitance-only extraction runs in the tone bench at the code that the search chooses on the
 schematic (signoff/locsine_tvt.toml).
 
+Not met
+-------
+
+Two rows of the specification are open. The output noise is 404.5 to 436.3 uVrms against 400 at
+three corners after three recorded circuits; the fold pull-downs give 28 to 34% of the noise power
+and must carry the fold branch above the peak integrating current, and the capacitance is held at
+about 1.5 pF per side. The model's THD misses the transistors' by 6.74 dB at ss_hot and 4.45 dB at
+ss_cold. The design aims still open are listed above under the design table: Q of the schematic
+4.1 to 5.7% under 5, devices under 50 mV of margin at the signal peaks, two crossings, and the
+power-up tone up to 0.6 dB above its settled value while the phase-lead gates recover.
+
 Plots
 -----
 
 .. image:: tone_spectrum.png
 
-Spectrum of the trimmed tone at tt, code 9, from the tone bench of the signoff run of 2026-12-21
-20:30 UTC (4-period record after 300 ns). The skirt around the tone is the filter's settling, which
-the short record still holds.
+Trimmed tone at tt with the extracted core, code 7, 4 periods from 650 ns (runs/tone_tt.md and
+runs/tone_spectrum_tt.csv, make tone, 2026-12-22 14:32 UTC).
+
+.. image:: amplitude_code.png
+
+Tone amplitude against code at each corner, estimated from the ac response of the schematic with
+every input unit on (runs/ac.md, 14:25 UTC), with the trim search's transient measurements at tt
+marked. The ac estimate sits about 0.5 dB under the transient.
+
+.. image:: f0_q_code.png
+
+f0 and Q against code at each corner, schematic (runs/ac.md, 14:25 UTC). The band marks Q within
+4% of 5.
+
+.. image:: noise_density.png
+
+Differential output noise density at each corner's code, .noise estimate with the clock stopped
+(runs/noise_density.csv, make noise, 14:27 UTC).
+
+.. image:: tvt_layout.png
+
+The drawn time-variant transconductor (make layout-png).
+
+The curves are made by ``make plots`` from the records in runs/. THD against amplitude from the
+model with transistor points is not drawn yet, because the sweep has not been run.

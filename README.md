@@ -36,7 +36,12 @@ ss_cold (1.14 V, 0 C), ff_cold (1.26 V, 0 C).
 | output noise, 10 kHz to 200 MHz (uVrms) | at most 400 | 412.8 | **444.9** | 373.3 | 415.0 | schematic | open |
 | CM loop phase margin (deg) | at least 55 | 77.5 to 80.3 over the corners | | | | extracted core | met |
 | mismatch, 10 samples at tt (runs/mismatch.md) | | amplitude -0.04 to +0.10 dB, THD -53.95 to -55.20 dBc, codes 7 and 8 | | | | extracted core | printed |
-| model, sequencer bench and flow | | | | | | | not built |
+| model THD against transistors (dB) | at most 3 | 0.75 | **6.74** | **4.45** | 0.91 | model, extracted core | open |
+| sequencer bench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | | RTL and kit cells | met |
+| sequencer setup, hold slack (ns), route violations | at least 0, 0 | 0.128, 0.191, 0 | | | | routed, slow and fast Liberty | met |
+
+The model and sequencer rows come from `signoff sim` runs of the model, logic and flow benches on
+2026-12-22, which the datasheet names one by one.
 
 The noise figure is an estimate from .noise with the clock stopped and the sequencer held at
 level 4, at the code of largest gain at 20 MHz; `runs/noise.md` splits it by device role. The tone
@@ -57,7 +62,7 @@ Two commands do all the set-up:
 
 | Command | What it does |
 |---|---|
-| `make tone` | builds the sequencer, runs the tone bench at the typical corner (trim search, THD, amplitude, trim code) and writes `build/tone_spectrum.png` |
+| `make tone` | builds the sequencer and runs the tone bench at the typical corner (or `CORNER=ss_hot` and so on): the trim search, then THD and amplitude at the chosen code. It takes about 20 minutes, shows each measurement as it finishes, and records the run in `runs/tone_CORNER.md` |
 | `make test` | the test command: builds everything from source, runs the Python tests, then `signoff run` on every configuration in `signoff/`, and prints `signoff/pending` |
 
 Benches that no row locks write their records to `runs/`, each with the command and date that made
@@ -69,7 +74,9 @@ over 10 fixed-seed mismatch samples, each with its own trim). `make layout` draw
 transconductor with Magic into `build/layout/`, and `make layout-png` draws its picture. `make flow`
 places and routes the sequencer with the kit's OpenROAD flow in `build/flow/` and prints its worst
 setup and hold slack over the slow and fast Liberty corners and its detailed-route violations, the
-figures of the flow bench.
+figures of the flow bench. `make logic` runs the sequencer's self-checking bench in Icarus on the RTL
+and on the kit-cell netlist, `make sweep` runs the model against the reference at each corner, and
+`make plots` draws the datasheet's curves in `doc/` from the records in `runs/`.
 
 ## Contents
 
