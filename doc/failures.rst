@@ -178,3 +178,18 @@ through their long PMOS with a time constant near 0.6 us, and the supply ramp pu
 the integrator nodes, so Q stays high for about a microsecond after power-up. The startup row is met
 against either amplitude, but the power-up bench's tone amplitude at code 8 is high by up to 0.6 dB.
 A faster bias for the lead gates is the repair, with the lead re-centred.
+
+Model THD under the transistors at the slow corners
+---------------------------------------------------
+
+The first model (held levels from the steps bench, H(s) fitted to the ac response at every code,
+the unit's cubic inside the biquad's state equations, the buffer's gain and cubic) agrees with the
+extracted core within 0.75 dB at tt and 0.91 dB at ff_cold, but gives -68.55 dBc against -61.80 at
+ss_hot and -60.39 against -55.95 at ss_cold (model bench, 2026-12-22 14:26 to 15:34 UTC). There the
+unit's cubic is weak (HD3 -51.2 and -44.8 dB at 112 mV, gm record), refitting the unit and the
+buffer over 80, 120 and 150 mV moves the model by under 0.7 dB, and the transistors show a second
+harmonic near -78 dBc that the model puts at -112. The distortion then comes from a block that the
+model does not hold, most likely a fold or input device near the edge of saturation at the signal
+peaks (op record: 118 devices under 50 mV of margin at ss_hot). This is the first recorded attempt
+at the model agreement row; the next is to fit the fold stage's large-signal transfer at the
+integrator nodes.
