@@ -119,6 +119,15 @@ MISMATCH_JOBS    ?= 2
 mismatch: build-all
 	$(RUN) python benches/mismatch.py $(MISMATCH_SAMPLES) $(MISMATCH_JOBS)
 
+# the model bench at every corner, recorded in runs/model.md; sweep and montecarlo read its parameters.
+# signoff sim exits non-zero on a missed row, so the record decides: a corner without figures fails it
+MODEL_RUN := $(BUILD)/model
+
+model: build-all
+	-$(RUN) signoff sim signoff/locsine.toml model --corner tt,ss_hot,ss_cold,ff_cold -j 4 --out $(MODEL_RUN) \
+	  > $(BUILD)/model_sim.log 2>&1
+	$(RUN) python benches/record_model.py $(MODEL_RUN) "make model"
+
 # model figures against the reference at each corner, from the model bench's parameters, recorded in runs/sweep.md
 sweep: build-all
 	$(RUN) python benches/sweep.py
@@ -127,4 +136,4 @@ sweep: build-all
 flow:
 	$(PYTHON) flow/run.py
 
-.PHONY: build-all test tone ac gm op crossings noise mismatch sweep layout layout-png plots flow
+.PHONY: build-all test tone ac gm op crossings noise mismatch model sweep layout layout-png plots flow

@@ -120,10 +120,7 @@ def amplitude_plot():
         codes = [number(row[0], "ac.md") for row in rows]
         vpp = [2 * STEPPED * vref * number(row[column], "ac.md") for row in rows]
         line, = axes.plot(codes, [20 * math.log10(v / TARGET_VPP) for v in vpp], marker=".", label=f"{corner}, ac")
-        try:
-            record = read(f"tone_{corner}.md")
-        except RecordError:
-            continue
+        record = read(f"tone_{corner}.md")
         _, measured = table(record, "run", f"tone_{corner}.md")
         search = [row for row in measured if row[0] == "search"]
         axes.plot([number(row[1], "tone") for row in search],

@@ -1,6 +1,8 @@
 locsine step levels: time-variant transconductor and its fold stage in each held state
 
 .param code=8
+.param b0={code-2*floor(code/2)} b1={floor(code/2)-2*floor(code/4)}
+.param b2={floor(code/4)-2*floor(code/8)} b3={floor(code/8)}
 .include reference.inc
 .param level=0 positive=1
 .param on0={level>0} on1={level>1} on2={level>2} on3={level>3}
@@ -34,11 +36,11 @@ rzero1 zerod1 zero1 100
 rzero2 zerod2 zero2 100
 rzero3 zerod3 zero3 100
 
-* trim at code 8, reference current, common mode and reference pair
-vtrim3 trim3 0 {vdd}
-vtrim2 trim2 0 0
-vtrim1 trim1 0 0
-vtrim0 trim0 0 0
+* trim code, reference current, common mode and reference pair
+vtrim3 trim3 0 {b3*vdd}
+vtrim2 trim2 0 {b2*vdd}
+vtrim1 trim1 0 {b1*vdd}
+vtrim0 trim0 0 {b0*vdd}
 biref vdda iref i=10u tc1=3.3317e-3
 riref vdda iref 10meg
 vvcm vcmd 0 {vcmv}

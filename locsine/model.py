@@ -48,6 +48,26 @@ class Code:
 
 
 @dataclass(frozen=True)
+class Fold:
+    """Fold node of one integrator, in currents normalized to the driving units' transconductance.
+
+        tau dw/dt = s - T(w) - gamma w,   T(w) = w + t3 w^3
+
+    s is the net current into the node, T the common gates' current to the integrating capacitor."""
+    gamma: float
+    tau: float
+    t3: float
+
+
+@dataclass(frozen=True)
+class Steps:
+    """Step currents of one period from the clocked transconductor, and the held full-scale current."""
+    code: int
+    full: float
+    currents: tuple
+
+
+@dataclass(frozen=True)
 class Parameters:
     corner: str
     source: str
@@ -57,6 +77,8 @@ class Parameters:
     buffer_gain: float
     buffer: Cubic
     noise_vrms: float
+    steps: Steps
+    folds: dict
 
 
 @dataclass(frozen=True)
@@ -98,7 +120,35 @@ def _cubic(table, where, gain_name="a1"):
                  _number(_field(table, "a3", where), f"{where}.a3"))
 
 
-def parse(data, name="parameters"):
+def _clocked(data, name):
+    table = _field(data, "steps", name)
+    code = _field(table, "code", f"{name}: steps")
+    if isinstance(code, bool) or not isinstance(code, int) or code not in CODES:
+        raise ParameterError(f"{name}: steps.code must be an integer 0 to 15, got {code!r}")
+    currents = _field(table, "currents_a", f"{name}: steps")
+    if not isinstance(currents, list) or len(currents) != STEPS:
+        raise ParameterError(f"{name}: steps.currents_a must hold {STEPS} currents")
+    currents = tuple(_number(value, f"{name}: steps.currents_a[{index}]") for index, value in enumerate(currents))
+    if not currents[4] * currents[12] < 0.0:
+        raise ParameterError(f"{name}: the steps at the two peaks must carry currents of opposite sign")
+    steps_table = Steps(code, _number(_field(table, "full_scale_a", f"{name}: steps"), f"{name}: steps.full_scale_a",
+                                      positive=True), currents)
+
+    table = _field(data, "folds", name)
+    folds = {}
+    for node in ("x", "y"):
+        where = f"{name}: folds.{node}"
+        row = _field(table, node, f"{name}: folds")
+        folds[node] = Fold(_number(_field(row, "gamma", where), f"{where}.gamma"),
+                           _number(_field(row, "tau_s", where), f"{where}.tau_s", positive=True),
+                           _number(_field(row, "t3", where), f"{where}.t3"))
+        if folds[node].gamma <= -1.0:
+            raise ParameterError(f"{where}.gamma must be above -1")
+    return steps_table, folds
+
+
+def parse(data, name="parameters", complete=True):
+    """complete=False lets the clocked steps and the folds be missing, for the amplitude at each code."""
     if not isinstance(data, dict):
         raise ParameterError(f"{name}: not a table of parameters")
     corner = _field(data, "corner", name)
@@ -135,12 +185,18 @@ def parse(data, name="parameters"):
     if not codes:
         raise ParameterError(f"{name}: no codes")
 
+    if not complete and "steps" not in data and "folds" not in data:
+        steps_table, folds = None, None
+    else:
+        steps_table, folds = _clocked(data, name)
+
     buffer = _field(data, "buffer", name)
     buffer_gain = _number(_field(buffer, "gain", f"{name}: buffer"), f"{name}: buffer.gain", positive=True)
     noise = _number(_field(data, "noise_vrms", name), f"{name}: noise_vrms")
     if noise < 0.0:
         raise ParameterError(f"{name}: noise_vrms must not be negative")
-    return Parameters(corner, source, reference, held, codes, buffer_gain, _cubic(buffer, f"{name}: buffer"), noise)
+    return Parameters(corner, source, reference, held, codes, buffer_gain, _cubic(buffer, f"{name}: buffer"), noise,
+                      steps_table, folds)
 
 
 def load(path):
@@ -171,6 +227,10 @@ def dump(parameters):
         "buffer": {"gain": parameters.buffer_gain, "a1": parameters.buffer.a1,
                    "a2": parameters.buffer.a2, "a3": parameters.buffer.a3},
         "noise_vrms": parameters.noise_vrms,
+        "steps": {"code": parameters.steps.code, "full_scale_a": parameters.steps.full,
+                  "currents_a": list(parameters.steps.currents)},
+        "folds": {node: {"gamma": fold.gamma, "tau_s": fold.tau, "t3": fold.t3}
+                  for node, fold in parameters.folds.items()},
     }, indent=1) + "\n"
 
 
@@ -184,6 +244,16 @@ def steps(held, reference):
     the current at full level."""
     full = (held[4] - held[-4]) / 2
     return np.array([reference * held[state] / full for state in SEQUENCE])
+
+
+def clocked(parameters, reference=None, deviations=None):
+    """The 16 input levels from the clocked step currents, in volts of the reference pair. deviations
+    adds a current to each held state (the keys of STATES), and may hold arrays over samples."""
+    reference = parameters.reference if reference is None else reference
+    currents = np.array(parameters.steps.currents)
+    if deviations is not None:
+        currents = currents + np.stack([np.asarray(deviations[str(state)], float) for state in SEQUENCE], axis=-1)
+    return reference * currents / parameters.steps.full
 
 
 def fit_biquad(frequency, magnitude):
@@ -223,30 +293,47 @@ def response(f0, q, gain, frequency):
     return gain / (1 - ratio**2 + 1j * ratio / q)
 
 
-def simulate(levels, f0, q, gain, cubic=(0.0, 0.0), tone=TONE, points=POINTS,
+def simulate(levels, f0, q, gain, cubic=(0.0, 0.0), folds=None, tone=TONE, points=POINTS,
              settle=SETTLE_PERIODS, periods=PERIODS):
     """Node y of the biquad driven by held levels, one a clock step, sampled points times a step over
     the last periods. Every argument may be an array over samples; levels has the steps last.
 
-        dx/dt = w0 (K u - F(x)/Q - F(y))
-        dy/dt = w0 F(x)
+        dx/dt = w0 (sx + T(wx) - lx),   sx = K u - F(x)/Q - F(y)
+        dy/dt = w0 (sy + T(wy) - ly),   sy = F(x)
         F(v)  = v + h2 v^2 + h3 v^3, the unit transconductor normalized to its own gm
 
-    GmB and GmC take x and GmD takes y, so the units' cubic acts on the node that drives each of them."""
+    GmB and GmC take x and GmD takes y, so the units' cubic acts on the node that drives each of them.
+    Each fold node w follows its net current s through its pole (Fold), and l does the same with the
+    common gates taken as linear. The fitted H(s) already holds the folds' linear response, so only
+    T(w) - l, the common gates' own distortion, is added to s."""
     levels = np.asarray(levels, float)
     omega = 2 * np.pi * np.asarray(f0, float)
     damping = 1 / np.asarray(q, float)
     gain = np.asarray(gain, float)
     h2, h3 = (np.asarray(term, float) for term in cubic)
+    fold_x, fold_y = (folds["x"], folds["y"]) if folds else (None, None)
 
     def unit(value):
         return value + h2 * value**2 + h3 * value**3
 
-    def slope(x, y, u):
-        return omega * (gain * u - damping * unit(x) - unit(y)), omega * unit(x)
+    def node(fold, net, w, linear):
+        if fold is None:
+            return net, 0.0, 0.0
+        through = w + fold.t3 * w**3
+        return (net + through - linear, (net - through - fold.gamma * w) / fold.tau,
+                (net - (1 + fold.gamma) * linear) / fold.tau)
+
+    def slope(state, u):
+        x, y, wx, lx, wy, ly = state
+        ix, dwx, dlx = node(fold_x, gain * u - damping * unit(x) - unit(y), wx, lx)
+        iy, dwy, dly = node(fold_y, unit(x), wy, ly)
+        return (omega * ix, omega * iy, dwx, dlx, dwy, dly)
+
+    def moved(state, rate, step):
+        return tuple(value + step * change for value, change in zip(state, rate))
 
     shape = np.broadcast_shapes(levels.shape[:-1], omega.shape, damping.shape, gain.shape, h2.shape, h3.shape)
-    x, y = np.zeros(shape), np.zeros(shape)
+    state = tuple(np.zeros(shape) for _ in range(6))
     h = 1 / (tone * STEPS * points)
     record = np.empty(shape + (periods * STEPS * points,))
     kept = 0
@@ -255,14 +342,14 @@ def simulate(levels, f0, q, gain, cubic=(0.0, 0.0), tone=TONE, points=POINTS,
             u = levels[..., step]
             for _ in range(points):
                 if period >= settle:
-                    record[..., kept] = y
+                    record[..., kept] = state[1]
                     kept += 1
-                k1 = slope(x, y, u)
-                k2 = slope(x + h / 2 * k1[0], y + h / 2 * k1[1], u)
-                k3 = slope(x + h / 2 * k2[0], y + h / 2 * k2[1], u)
-                k4 = slope(x + h * k3[0], y + h * k3[1], u)
-                x = x + h / 6 * (k1[0] + 2 * k2[0] + 2 * k3[0] + k4[0])
-                y = y + h / 6 * (k1[1] + 2 * k2[1] + 2 * k3[1] + k4[1])
+                k1 = slope(state, u)
+                k2 = slope(moved(state, k1, h / 2), u)
+                k3 = slope(moved(state, k2, h / 2), u)
+                k4 = slope(moved(state, k3, h), u)
+                state = tuple(value + h / 6 * (a + 2 * b + 2 * c + d)
+                              for value, a, b, c, d in zip(state, k1, k2, k3, k4))
     return np.arange(record.shape[-1]) * h, record
 
 
@@ -285,9 +372,9 @@ def figures(parameters, code, reference=None, levels=None):
     row = parameters.codes[code]
     reference = parameters.reference if reference is None else reference
     if levels is None:
-        levels = steps(parameters.held, reference)
+        levels = clocked(parameters, reference)
     unit = (row.unit.a2 / row.unit.a1, row.unit.a3 / row.unit.a1)
-    time, node = simulate(levels, row.f0, row.q, row.gain, unit)
+    time, node = simulate(levels, row.f0, row.q, row.gain, unit, parameters.folds)
     output = buffered(node, parameters.buffer_gain, parameters.buffer)
     tone = spectrum.analyze(time, output, TONE)
     distortion = tone.amplitude**2 / 2 * 10 ** (-tone.sinad_db / 10)

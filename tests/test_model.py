@@ -13,11 +13,18 @@ REFERENCE = 0.0536
 LINEAR = {"a1": 1.0, "a2": 0.0, "a3": 0.0}
 
 
-def parameters(held=None, codes=None, buffer=None, noise=0.0):
+LINEAR_FOLD = {"gamma": 0.03, "tau_s": 4e-10, "t3": 0.0}
+
+
+def parameters(held=None, codes=None, buffer=None, noise=0.0, folds=None):
+    held = held or model.ideal_held(5e-6)
     data = {"corner": "tt", "source": "schematic", "reference_v": REFERENCE,
-            "held_state_currents_a": {str(state): value for state, value in (held or model.ideal_held(5e-6)).items()},
+            "held_state_currents_a": {str(state): value for state, value in held.items()},
             "codes": codes or [{"code": 7, "f0_hz": TONE, "q": 5.0, "gain": 0.4, "unit": LINEAR}],
-            "buffer": buffer or {"gain": 0.95} | LINEAR, "noise_vrms": noise}
+            "buffer": buffer or {"gain": 0.95} | LINEAR, "noise_vrms": noise,
+            "steps": {"code": 7, "full_scale_a": (held[4] - held[-4]) / 2,
+                      "currents_a": [held[state] for state in model.SEQUENCE]},
+            "folds": folds or {"x": LINEAR_FOLD, "y": LINEAR_FOLD}}
     return model.parse(data)
 
 
@@ -232,6 +239,13 @@ def good():
     (lambda data: data.update(reference_v=0), "positive"),
     (lambda data: data.update(noise_vrms=-1e-6), "negative"),
     (lambda data: data.update(codes=[]), "no codes"),
+    (lambda data: data["steps"]["currents_a"].pop(), "16 currents"),
+    (lambda data: data["steps"].update(full_scale_a=-1e-6), "positive"),
+    (lambda data: data["steps"]["currents_a"].__setitem__(12, 5e-6), "opposite sign"),
+    (lambda data: data["folds"].pop("y"), "no y"),
+    (lambda data: data["folds"]["x"].update(tau_s=0.0), "positive"),
+    (lambda data: data["folds"]["x"].update(t3="big"), "number"),
+    (lambda data: data.pop("steps"), "no steps"),
 ])
 def test_bad_parameters_fail(change, message):
     data = good()
@@ -243,3 +257,35 @@ def test_bad_parameters_fail(change, message):
 def test_missing_code_fails():
     with pytest.raises(model.ParameterError, match="code 9"):
         model.figures(model.parse(good()), 9)
+
+
+def test_clocked_steps_of_held_currents_are_the_held_levels():
+    table = parameters()
+    assert np.allclose(model.clocked(table), model.steps(table.held, REFERENCE))
+
+
+def test_linear_folds_add_nothing():
+    codes = [{"code": 7, "f0_hz": TONE, "q": 5.0, "gain": 0.4, "unit": {"a1": 1.0, "a2": 0.0, "a3": -1.0}}]
+    folded = model.figures(parameters(codes=codes), 7)
+    levels = model.steps(model.ideal_held(5e-6), REFERENCE)
+    time, node = model.simulate(levels, TONE, 5.0, 0.4, (0.0, -1.0))
+    bare = model.harmonics_dbc(time, model.buffered(node, 0.95, model.Cubic(1.0, 0.0, 0.0)))
+    assert folded.harmonics_dbc[3] == pytest.approx(bare[3], abs=1e-6)
+
+
+@pytest.mark.parametrize("node", ["x", "y"])
+def test_fold_cubic_moves_hd3(node):
+    def hd3(t3):
+        folds = {"x": LINEAR_FOLD, "y": LINEAR_FOLD} | {node: LINEAR_FOLD | {"t3": t3}}
+        return model.figures(parameters(folds=folds), 7).harmonics_dbc[3]
+    # the fold alone distorts, so twice a small cubic is about 6 dB more HD3
+    assert hd3(-1.0) - hd3(-0.5) == pytest.approx(6.02, abs=0.4)
+    assert hd3(-1.0) > -90
+
+
+def test_clocked_deviations_move_levels():
+    table = parameters()
+    deviations = {state: 0.0 for state in model.STATES} | {"2": 0.1e-6}
+    moved = model.clocked(table, deviations=deviations) - model.clocked(table)
+    expected = [REFERENCE * 0.1e-6 / 5e-6 if state == 2 else 0.0 for state in model.SEQUENCE]
+    assert np.allclose(moved, expected)
