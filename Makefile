@@ -123,8 +123,14 @@ mismatch: build-all
 sweep: build-all
 	$(RUN) python benches/sweep.py
 
+# the model over draws from the steps bench's mismatch spread at each corner, on make model's parameters, recorded in runs/montecarlo.md
+MONTECARLO_SAMPLES ?= 1000
+MONTECARLO_CORNERS ?= tt,ss_hot,ss_cold,ff_cold
+montecarlo: build-all
+	$(RUN) python benches/montecarlo.py --samples $(MONTECARLO_SAMPLES) --corners $(MONTECARLO_CORNERS)
+
 # the sequencer through the kit's OpenROAD flow, timed at the slow and fast Liberty corners
 flow:
 	$(PYTHON) flow/run.py
 
-.PHONY: build-all test tone ac gm op crossings noise mismatch sweep layout layout-png plots flow
+.PHONY: build-all test tone ac gm op crossings noise mismatch sweep montecarlo layout layout-png plots flow

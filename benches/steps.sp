@@ -109,6 +109,24 @@ while j < 4
 end
 let step_error_pct = worst*100
 print step_error_pct
+let held_0 = step[0]
+print held_0
+let held_1 = step[1]
+print held_1
+let held_2 = step[2]
+print held_2
+let held_3 = step[3]
+print held_3
+let held_4 = step[4]
+print held_4
+let held_5 = step[5]
+print held_5
+let held_6 = step[6]
+print held_6
+let held_7 = step[7]
+print held_7
+let held_8 = step[8]
+print held_8
 .endc
 
 .end

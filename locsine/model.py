@@ -310,3 +310,23 @@ def amplitudes(parameters, reference=None):
 def peak_code(parameters, reference=None):
     found = amplitudes(parameters, reference)
     return max(found, key=found.get)
+
+
+def sampled_figures(parameters, code, levels):
+    """figures at one code for every row of levels (samples, 16), simulated together."""
+    if code not in parameters.codes:
+        raise ParameterError(f"{parameters.corner}: no parameters for code {code}")
+    row = parameters.codes[code]
+    levels = np.asarray(levels, float)
+    if levels.ndim != 2 or levels.shape[1] != STEPS:
+        raise ParameterError(f"{parameters.corner}: levels must have shape (samples, {STEPS}), got {levels.shape}")
+    unit = (row.unit.a2 / row.unit.a1, row.unit.a3 / row.unit.a1)
+    time, node = simulate(levels, row.f0, row.q, row.gain, unit)
+    found = []
+    for output in buffered(node, parameters.buffer_gain, parameters.buffer):
+        tone = spectrum.analyze(time, output, TONE)
+        distortion = tone.amplitude**2 / 2 * 10 ** (-tone.sinad_db / 10)
+        sinad = 10 * math.log10(tone.amplitude**2 / 2 / (distortion + parameters.noise_vrms**2))
+        found.append(Figures(code, parameters.reference, tone.vpp, 20 * math.log10(tone.vpp / TARGET_VPP),
+                             tone.thd_db, tone.sfdr_db, sinad, harmonics_dbc(time, output)))
+    return found
