@@ -155,8 +155,7 @@ def steps_deck(head, code):
 
 def held_deck(head, code):
     title, body = steps_deck(head, code)
-    printed = "".join(f"let held_{index} = step[{index}]\nprint held_{index}\n" for index in range(len(model.STATES)))
-    return f"{title}\n{head}{body.replace('.endc', printed + '.endc')}"
+    return f"{title}\n{head}{body}"
 
 
 def held_states(folder, head, code):
