@@ -164,7 +164,7 @@ other block as its schematic.
 Over 30 mismatch samples at tt the cumulative step levels stay 1.20 to 1.43% from sin(k pi/8)
 against a limit of 5% (steps bench, 14:41 UTC).
 
-.. list-table:: Model against the extracted core at the model's code; model bench, 2026-12-22 14:26 (tt), 15:29 (ff_cold) and 15:34 UTC (ss_hot, ss_cold)
+.. list-table:: Model against the extracted core at the model's code; make model, 2026-12-22 20:48 UTC (runs/model.md)
    :header-rows: 1
 
    * - Figure
@@ -181,10 +181,10 @@ against a limit of 5% (steps bench, 14:41 UTC).
      - 3
    * - Model THD (dBc)
      -
-     - -55.16
-     - -68.55
-     - -60.39
-     - -49.01
+     - -53.25
+     - -61.89
+     - -54.46
+     - -48.41
    * - Transistor THD (dBc)
      -
      - -54.42
@@ -193,10 +193,22 @@ against a limit of 5% (steps bench, 14:41 UTC).
      - -49.91
    * - Agreement (dB)
      - at most 3
-     - 0.75
-     - **6.74**
-     - **4.45**
-     - 0.91
+     - 1.17
+     - 0.08
+     - 1.48
+     - 1.50
+   * - Model amplitude (dB re 200 mVpp)
+     -
+     - +0.006
+     - -0.399
+     - +0.032
+     - -0.432
+   * - Transistor amplitude (dB re 200 mVpp)
+     -
+     - +0.039
+     - -0.285
+     - +0.083
+     - -0.379
 
 The sequencer's own figures come from its Icarus bench and its flow (signoff sim of the logic bench,
 2026-12-22 15:33 UTC, and of the flow bench, 17:05 UTC).
@@ -247,15 +259,60 @@ measurement as it finishes).
 Error and noise model
 ---------------------
 
-``locsine/model.py`` holds the 16 held levels of the time-variant transconductor as simulated in
-each state, an ideal biquad H(s) whose f0, Q and gain are fitted to the ac response at every code,
-the unit transconductor's cubic fitted over 150 mV, acting inside the biquad's state equations,
-the buffer's gain and cubic, and the rms output noise of .noise. It gives amplitude, THD over
-harmonics 2 to 17, SFDR and SINAD at a code and reference. The model bench takes every parameter
-from block simulations at the corner and runs one whole-circuit transient at the code that the model
-puts nearest the amplitude peak. At tt and ff_cold the two agree within 0.9 dB. At the slow corners
-the unit's own cubic is weak and the transistors show a third harmonic and a second harmonic near
--78 dBc that the model has no source for, which points at a device near the edge of saturation.
+``locsine/model.py`` drives an ideal biquad H(s) with a 16-step input. Its f0, Q and gain are
+fitted to the ac response at every code. The steps are the transconductor's currents averaged over
+each clock step of a transient with the sequencer running and node x held, scaled by the held
+full-scale current, so they carry the units' different switching delays as well as the held level
+errors. The unit transconductor's cubic, fitted over 150 mV, acts inside the biquad's state
+equations on the node that drives each unit. Each fold node is a state of its own: the net current
+charges the node's capacitance, the common gates' cubic takes it to the integrating capacitor, and a
+conductance loses part of it. Only the common gates' distortion is added to the fitted response,
+because H(s) already holds the fold's linear pole. The buffer's gain and cubic and the rms output
+noise of .noise complete it. The model gives amplitude, THD over harmonics 2 to 17, SFDR and SINAD
+at a code and reference.
+
+The model bench takes every parameter from block simulations at the corner and runs one
+whole-circuit transient at the code of the model's amplitude peak. The clocked steps, the fold
+stages, the held full scale and the noise are simulated at that code. At the slow corners the fold
+stages give most of the third harmonic. Their common gates run in weak inversion, so the fold nodes
+swing by about 28 mV at the tone and their capacitance draws a current that is both distorted and
+in quadrature. The clocked steps give the second and fifth harmonics.
+
+Step-error Monte Carlo
+~~~~~~~~~~~~~~~~~~~~~~
+
+``make montecarlo`` draws 1,000 sets of held-state deviations at each corner from the covariance of
+the steps bench's 30 mismatch samples and runs the model on each at the model's code, with the code
+held (runs/montecarlo.md, 2026-12-22 20:58 UTC, on the parameters of make model at 20:48 UTC).
+Nearly all of the spread is an offset common to every state, about 460 nA, which moves only the
+output's dc level. The steps' shape varies far less, so THD and SFDR hardly move.
+
+.. list-table:: Model over 1,000 mismatch draws of the step currents, at the model's code
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+   * - Amplitude, nominal and sigma (dB)
+     - +0.006, 0.067
+     - -0.399, 0.041
+     - +0.032, 0.075
+     - -0.432, 0.072
+   * - THD, nominal and worst (dBc)
+     - -53.25, -52.57
+     - -61.89, -60.85
+     - -54.46, -53.75
+     - -48.41, -47.52
+   * - Draws within 0.5 dB of 200 mVpp
+     - 1,000
+     - 993
+     - 1,000
+     - 798
+
+The amplitude figures are at one code for every draw. On silicon the trim program searches each die,
+so a die whose step currents move its amplitude picks another code.
 
 Design
 ------
@@ -425,11 +482,10 @@ schematic (signoff/locsine_tvt.toml).
 Not met
 -------
 
-Two rows of the specification are open. The output noise is 404.5 to 436.3 uVrms against 400 at
-three corners after three recorded circuits; the fold pull-downs give 28 to 34% of the noise power
+One row of the specification is open. The output noise is 404.5 to 436.3 uVrms against 400 at
+three corners after three recorded circuits. The fold pull-downs give 28 to 34% of the noise power
 and must carry the fold branch above the peak integrating current, and the capacitance is held at
-about 1.5 pF per side. The model's THD misses the transistors' by 6.74 dB at ss_hot and 4.45 dB at
-ss_cold. The design aims still open are listed above under the design table: Q of the schematic
+about 1.5 pF per side. The design aims still open are listed above under the design table: Q of the schematic
 4.1 to 5.7% under 5, devices under 50 mV of margin at the signal peaks, two crossings, and the
 power-up tone up to 0.6 dB above its settled value while the phase-lead gates recover.
 
@@ -444,8 +500,10 @@ runs/tone_spectrum_tt.csv, make tone, 2026-12-22 14:32 UTC).
 .. image:: amplitude_code.png
 
 Tone amplitude against code at each corner, estimated from the ac response of the schematic with
-every input unit on (runs/ac.md, 14:25 UTC), with the trim search's transient measurements at tt
-marked. The ac estimate sits about 0.5 dB under the transient.
+every input unit on (runs/ac.md, 14:25 UTC), with the trim search's transient measurements of the
+schematic core marked at each corner (runs/tone_tt.md, make tone, 14:32 UTC; runs/tone_ss_hot.md,
+tone_ss_cold.md and tone_ff_cold.md, signoff sim of the tone bench at those corners, 19:34 and 19:35
+UTC). The ac estimate sits about 0.5 dB under the transient.
 
 .. image:: f0_q_code.png
 

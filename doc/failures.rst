@@ -191,5 +191,21 @@ buffer over 80, 120 and 150 mV moves the model by under 0.7 dB, and the transist
 harmonic near -78 dBc that the model puts at -112. The distortion then comes from a block that the
 model does not hold, most likely a fold or input device near the edge of saturation at the signal
 peaks (op record: 118 devices under 50 mV of margin at ss_hot). This is the first recorded attempt
-at the model agreement row; the next is to fit the fold stage's large-signal transfer at the
-integrator nodes.
+at the model agreement row.
+
+Two sources were then found at ss_hot, code 11, on the same extracted core (block transients and
+dc sweeps at ss_hot, 2026-12-22 19:50 to 20:20 UTC, whose decks became the model bench's clocked
+and fold benches). The first is the
+clocked transconductor. Its current, averaged over each clock step of a transient with the
+sequencer running and node x held, has a third harmonic of -39.4 dB and a fifth of -37.2 dB against
+-65.9 and -59.0 dB for the held levels. Each unit's input switch charges a gate capacitance in
+proportion to the unit's cell count, so the four units settle after different delays. Those
+clocked steps alone bring the model to -66.09 dBc, with its second and fifth harmonics at the
+transistors' levels. The second is the fold stage. Its weakly inverted common gates swing the fold
+nodes by 28 mV at the tone, with a third harmonic of -40 dB, and the fold node's capacitance draws
+a distorted current in quadrature. The stage driven at 20 MHz gives -48.1 dB of HD3 against -50.2
+dB from its dc transfer. The model now holds both. The step currents come from the clocked
+transient at the model's code, and each fold node is a state with the common gates' cubic, its
+loss and its pole, fitted to the stage's dc transfer and its response at the tone. The agreement is
+1.17 dB at tt, 0.08 at ss_hot, 1.48 at ss_cold and 1.50 at ff_cold (make model, 2026-12-22 20:48
+UTC, runs/model.md), so the row is met.

@@ -36,11 +36,12 @@ ss_cold (1.14 V, 0 C), ff_cold (1.26 V, 0 C).
 | output noise, 10 kHz to 200 MHz (uVrms) | at most 400 | 412.8 | **444.9** | 373.3 | 415.0 | schematic | open |
 | CM loop phase margin (deg) | at least 55 | 77.5 to 80.3 over the corners | | | | extracted core | met |
 | mismatch, 10 samples at tt (runs/mismatch.md) | | amplitude -0.04 to +0.10 dB, THD -53.95 to -55.20 dBc, codes 7 and 8 | | | | extracted core | printed |
-| model THD against transistors (dB) | at most 3 | 0.75 | **6.74** | **4.45** | 0.91 | model, extracted core | open |
+| model THD against transistors (dB) | at most 3 | 1.17 | 0.08 | 1.48 | 1.50 | model, extracted core | met |
 | sequencer bench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | | RTL and kit cells | met |
 | sequencer setup, hold slack (ns), route violations | at least 0, 0 | 0.128, 0.191, 0 | | | | routed, slow and fast Liberty | met |
 
-The model and sequencer rows come from `signoff sim` runs of the model, logic and flow benches on
+The model row comes from `make model` (the model bench at every corner, 2026-12-22 20:48 UTC,
+`runs/model.md`), and the sequencer rows from `signoff sim` runs of the logic and flow benches on
 2026-12-22, which the datasheet names one by one.
 
 The noise figure is an estimate from .noise with the clock stopped and the sequencer held at
@@ -75,8 +76,11 @@ transconductor with Magic into `build/layout/`, and `make layout-png` draws its 
 places and routes the sequencer with the kit's OpenROAD flow in `build/flow/` and prints its worst
 setup and hold slack over the slow and fast Liberty corners and its detailed-route violations, the
 figures of the flow bench. `make logic` runs the sequencer's self-checking bench in Icarus on the RTL
-and on the kit-cell netlist, `make sweep` runs the model against the reference at each corner, and
-`make plots` draws the datasheet's curves in `doc/` from the records in `runs/`.
+and on the kit-cell netlist. `make model` runs the model bench at every corner (about 15 minutes on
+four cores) and records the model's agreement with the transistors in `runs/model.md`; `make sweep`
+and `make montecarlo` run the model on its parameters, against the reference with three transistor
+points at each corner and over 1,000 draws of the steps bench's mismatch spread. `make plots` draws
+the datasheet's curves in `doc/` from the records in `runs/`.
 
 ## Contents
 
@@ -87,8 +91,8 @@ and on the kit-cell netlist, `make sweep` runs the model against the reference a
 | `rtl/` | the sequencer and the scripts that turn its synthesis into a SPICE netlist of kit cells |
 | `flow/` | the sequencer's OpenROAD configuration, constraints and timing script |
 | `benches/` | decks and command benches of the specification's rows, and the block benches |
-| `locsine/` | spectrum of a coherent record and the production trim search |
+| `locsine/` | spectrum of a coherent record, the production trim search, and the error and noise model |
 | `signoff/` | configurations of the whole macro and of the drawn core, the locked limits, the pending list |
 | `tests/` | Python tests, their cases, and the planted faults |
 | `doc/` | datasheet, design review, design failures, plots |
-| `runs/` | records of the block benches, the noise split, the mismatch run and the crossings |
+| `runs/` | records of the block benches, the tone at each corner, the model, its sweep and Monte Carlo, the noise split, the mismatch run and the crossings |
