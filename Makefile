@@ -119,9 +119,12 @@ MISMATCH_JOBS    ?= 2
 mismatch: build-all
 	$(RUN) python benches/mismatch.py $(MISMATCH_SAMPLES) $(MISMATCH_JOBS)
 
-# model figures against the reference at each corner, from the model bench's parameters, recorded in runs/sweep.md
+# amplitude, THD and SFDR against the reference at each corner's model code, from the parameters of
+# make model, with whole-circuit transients at three references; recorded in runs/sweep.md and
+# runs/sweep.csv. SWEEP_CORNERS limits the corners (all four unless given)
+SWEEP_CORNERS ?=
 sweep: build-all
-	$(RUN) python benches/sweep.py
+	$(RUN) python benches/sweep.py --command "make sweep$(if $(SWEEP_CORNERS), SWEEP_CORNERS='$(SWEEP_CORNERS)')" $(SWEEP_CORNERS)
 
 # the sequencer through the kit's OpenROAD flow, timed at the slow and fast Liberty corners
 flow:

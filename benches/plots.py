@@ -6,6 +6,7 @@
 import math
 import re
 import sys
+from collections import namedtuple
 from pathlib import Path
 
 import matplotlib
@@ -179,8 +180,72 @@ def noise_plot():
     figure.savefig(DOC / "noise_density.png")
 
 
+SWEEP_COLUMNS = ["corner", "source", "code", "target_mvpp", "reference_mv", "vpp_mv", "thd_db", "sfdr_db"]
+SWEEP_SOURCES = ("model", "transistors")
+SweepRow = namedtuple("SweepRow", SWEEP_COLUMNS[2:])
+
+
+def sweep_rows(text, name="sweep.csv"):
+    """The run named on the first line, and the rows of the sweep record by corner and source."""
+    lines = text.splitlines()
+    if len(lines) < 3:
+        raise RecordError(f"runs/{name}: no rows")
+    found = re.fullmatch(r"# .*, (\d+) rows; written by (.+) on (\d{4}-\d\d-\d\d \d\d:\d\d) UTC", lines[0])
+    if not found:
+        raise RecordError(f"runs/{name} does not say what made it and how many rows it holds")
+    if len(lines) - 2 != int(found.group(1)):
+        raise RecordError(f"runs/{name}: {len(lines) - 2} rows, not the {found.group(1)} it was written with")
+    if lines[1].split(",") != SWEEP_COLUMNS:
+        raise RecordError(f"runs/{name}: the header is not {','.join(SWEEP_COLUMNS)}")
+    rows, seen = {}, set()
+    for index, line in enumerate(lines[2:], start=3):
+        cells = line.split(",")
+        if len(cells) != len(SWEEP_COLUMNS):
+            raise RecordError(f"runs/{name} line {index}: {len(cells)} fields, not {len(SWEEP_COLUMNS)}")
+        corner, source, code = cells[:3]
+        if not corner or source not in SWEEP_SOURCES:
+            raise RecordError(f"runs/{name} line {index}: no corner, or a source other than model and transistors")
+        if not code.isdigit() or int(code) > 15:
+            raise RecordError(f"runs/{name} line {index}: code '{code}' is not 0 to 15")
+        values = [number(cell, name) for cell in cells[3:]]
+        if not all(math.isfinite(value) for value in values) or min(values[:3]) <= 0:
+            raise RecordError(f"runs/{name} line {index}: target, reference and tone must be positive and finite")
+        if (corner, source, values[0]) in seen:
+            raise RecordError(f"runs/{name} line {index}: {corner} {source} at {values[0]:g} mVpp appears twice")
+        seen.add((corner, source, values[0]))
+        rows.setdefault(corner, {}).setdefault(source, []).append(SweepRow(int(code), *values))
+    for corner, sources in rows.items():
+        if len(sources.get("model", [])) < 2:
+            raise RecordError(f"runs/{name}: {corner} has fewer than two model rows")
+        if len({row.code for group in sources.values() for row in group}) != 1:
+            raise RecordError(f"runs/{name}: {corner} has rows at more than one code")
+    return f"{found.group(2)}, {found.group(3)} UTC", rows
+
+
+def thd_amplitude_plot():
+    source, rows = sweep_rows(read("sweep.csv"))
+    figure, axes = plt.subplots(figsize=(6.4, 3.4), dpi=100)
+    ordered = [corner for corner in CORNERS if corner in rows] + [corner for corner in rows if corner not in CORNERS]
+    for corner in ordered:
+        curve = sorted(rows[corner]["model"], key=lambda row: row.vpp_mv)
+        line, = axes.plot([row.vpp_mv for row in curve], [row.thd_db for row in curve], marker=".",
+                          label=f"{corner}, model (code {curve[0].code})")
+        points = rows[corner].get("transistors", [])
+        if points:
+            axes.plot([row.vpp_mv for row in points], [row.thd_db for row in points], linestyle="none", marker="o",
+                      markerfacecolor="none", color=line.get_color(), label=f"{corner}, transistors")
+    axes.axvline(TARGET_VPP * 1e3, color="0.6", linewidth=0.8)
+    axes.set_xlim(0, None)
+    axes.set_xlabel("output amplitude (mVpp)")
+    axes.set_ylabel("THD (dBc)")
+    axes.legend(fontsize=7, ncol=2)
+    axes.set_title("THD against amplitude at each corner's model code, reference pair scaled", fontsize=9)
+    stamp(figure, source)
+    figure.savefig(DOC / "thd_amplitude.png")
+
+
 def main():
-    plots = [spectrum_plot, amplitude_plot, tuning_plot, noise_plot]
+    plots = [spectrum_plot, amplitude_plot, tuning_plot, noise_plot, thd_amplitude_plot]
     failed = []
     for plot in plots:
         try:

@@ -31,7 +31,7 @@ DECK = """* locsine tone at code {code}, {corner}, {label} netlist
 .include {root}/netlist/locsine.spice
 .include {stdcells}
 .include {root}/benches/reference.inc
-.param code={code} vstart={{vdd}} tramp=1n trst=2n clockon=1 resetdc=0
+{reference}.param code={code} vstart={{vdd}} tramp=1n trst=2n clockon=1 resetdc=0
 .include {root}/benches/stimulus.inc
 .include {root}/benches/nodeset.inc
 .option method=gear reltol=1e-3
@@ -91,8 +91,9 @@ def search_netlist(given, schematic):
 class Run:
     """Whole-circuit transients at one code each, on one netlist, in the bench's own folder."""
 
-    def __init__(self, folder, netlist, label):
+    def __init__(self, folder, netlist, label, header=None, corner=None, reference=None):
         self.folder, self.netlist, self.label = folder, netlist, label
+        self.header, self.corner, self.reference = header, corner, reference
         self.results = {}
 
     def record(self, code):
@@ -101,8 +102,11 @@ class Run:
     def __call__(self, code):
         name = f"tone_{self.label}_{code}"
         deck, log, record = self.folder / f"{name}.sp", self.folder / f"{name}.log", self.record(code)
-        fields = dict(code=code, corner=os.environ.get("SIGNOFF_CORNER", "?"), label=self.label,
-                      header=os.environ["SIGNOFF_HEADER"], netlist=self.netlist, root=ROOT,
+        # ngspice keeps the last .param of a name, so a given pair overrides the one of reference.inc
+        reference = "" if self.reference is None else f".param vref={self.reference:.6g}\n"
+        fields = dict(code=code, corner=self.corner or os.environ.get("SIGNOFF_CORNER", "?"), label=self.label,
+                      header=self.header or os.environ["SIGNOFF_HEADER"], netlist=self.netlist, root=ROOT,
+                      reference=reference,
                       stdcells=Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice",
                       step=1 / TONE / POINTS, stop=STOP, record=record.name)
         for attempt, max_step in enumerate(MAX_STEPS):
