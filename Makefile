@@ -128,9 +128,12 @@ model: build-all
 	  > $(BUILD)/model_sim.log 2>&1
 	$(RUN) python benches/record_model.py $(MODEL_RUN) "make model"
 
-# model figures against the reference at each corner, from the model bench's parameters, recorded in runs/sweep.md
+# amplitude, THD and SFDR against the reference at each corner's model code, from the parameters of
+# make model, with whole-circuit transients at three references; recorded in runs/sweep.md and
+# runs/sweep.csv. SWEEP_CORNERS limits the corners (all four unless given)
+SWEEP_CORNERS ?=
 sweep: build-all
-	$(RUN) python benches/sweep.py
+	$(RUN) python benches/sweep.py --command "make sweep$(if $(SWEEP_CORNERS), SWEEP_CORNERS='$(SWEEP_CORNERS)')" $(SWEEP_CORNERS)
 
 # the model over draws from the steps bench's mismatch spread at each corner, on make model's parameters, recorded in runs/montecarlo.md
 MONTECARLO_SAMPLES ?= 1000

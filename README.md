@@ -76,8 +76,8 @@ transconductor with Magic into `build/layout/`, and `make layout-png` draws its 
 places and routes the sequencer with the kit's OpenROAD flow in `build/flow/` and prints its worst
 setup and hold slack over the slow and fast Liberty corners and its detailed-route violations, the
 figures of the flow bench. `make logic` runs the sequencer's self-checking bench in Icarus on the RTL
-and on the kit-cell netlist. `make model` runs the model bench at every corner (about 15 minutes on
-four cores) and records the model's agreement with the transistors in `runs/model.md`; `make sweep`
+and on the kit-cell netlist. `make model` runs the model bench at every corner (about 15 minutes, with
+the four corners at once and two ngspice runs each) and records the model's agreement with the transistors in `runs/model.md`; `make sweep`
 and `make montecarlo` run the model on its parameters, against the reference with three transistor
 points at each corner and over 1,000 draws of the steps bench's mismatch spread. `make plots` draws
 the datasheet's curves in `doc/` from the records in `runs/`.
