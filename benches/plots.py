@@ -224,18 +224,25 @@ def thd_amplitude_plot():
     figure, axes = plt.subplots(figsize=(6.4, 3.4), dpi=100)
     ordered = [corner for corner in CORNERS if corner in rows] + [corner for corner in rows if corner not in CORNERS]
     for corner in ordered:
-        curve = sorted(rows[corner]["model"], key=lambda row: row.vpp_mv)
+        # a point whose largest spur is above the tone has lost the tone, and is marked apart
+        model_rows = sorted(rows[corner]["model"], key=lambda row: row.target_mvpp)
+        curve = [row for row in model_rows if row.sfdr_db > 0]
+        lost = [row for row in model_rows if row.sfdr_db <= 0]
         line, = axes.plot([row.vpp_mv for row in curve], [row.thd_db for row in curve], marker=".",
-                          label=f"{corner}, model (code {curve[0].code})")
+                          label=f"{corner}, model (code {model_rows[0].code})")
+        if lost:
+            axes.plot([row.vpp_mv for row in lost], [row.thd_db for row in lost], linestyle="none", marker="x",
+                      color=line.get_color(), label=f"{corner}, model, spur above the tone")
         points = rows[corner].get("transistors", [])
         if points:
             axes.plot([row.vpp_mv for row in points], [row.thd_db for row in points], linestyle="none", marker="o",
                       markerfacecolor="none", color=line.get_color(), label=f"{corner}, transistors")
     axes.axvline(TARGET_VPP * 1e3, color="0.6", linewidth=0.8)
     axes.set_xlim(0, None)
+    axes.set_ylim(-95, -20)
     axes.set_xlabel("output amplitude (mVpp)")
     axes.set_ylabel("THD (dBc)")
-    axes.legend(fontsize=7, ncol=2)
+    axes.legend(fontsize=6, ncol=2, loc="lower right")
     axes.set_title("THD against amplitude at each corner's model code, reference pair scaled", fontsize=9)
     stamp(figure, source)
     figure.savefig(DOC / "thd_amplitude.png")

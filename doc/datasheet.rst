@@ -164,7 +164,7 @@ other block as its schematic.
 Over 30 mismatch samples at tt the cumulative step levels stay 1.20 to 1.43% from sin(k pi/8)
 against a limit of 5% (steps bench, 14:41 UTC).
 
-.. list-table:: Model against the extracted core at the model's code; make model, 2026-12-22 20:48 UTC (runs/model.md)
+.. list-table:: Model against the extracted core at the model's code; make model, 2026-12-22 21:41 UTC (runs/model.md)
    :header-rows: 1
 
    * - Figure
@@ -181,10 +181,10 @@ against a limit of 5% (steps bench, 14:41 UTC).
      - 3
    * - Model THD (dBc)
      -
-     - -53.25
-     - -61.89
-     - -54.46
-     - -48.41
+     - -53.40
+     - -62.13
+     - -55.27
+     - -48.45
    * - Transistor THD (dBc)
      -
      - -54.42
@@ -193,16 +193,16 @@ against a limit of 5% (steps bench, 14:41 UTC).
      - -49.91
    * - Agreement (dB)
      - at most 3
-     - 1.17
-     - 0.08
-     - 1.48
-     - 1.50
+     - 1.02
+     - 0.33
+     - 0.68
+     - 1.46
    * - Model amplitude (dB re 200 mVpp)
      -
-     - +0.006
-     - -0.399
-     - +0.032
-     - -0.432
+     - -0.011
+     - -0.407
+     - -0.035
+     - -0.441
    * - Transistor amplitude (dB re 200 mVpp)
      -
      - +0.039
@@ -265,8 +265,8 @@ each clock step of a transient with the sequencer running and node x held, scale
 full-scale current, so they carry the units' different switching delays as well as the held level
 errors. The unit transconductor's cubic, fitted over 150 mV, acts inside the biquad's state
 equations on the node that drives each unit. Each fold node is a state of its own: the net current
-charges the node's capacitance, the common gates' cubic takes it to the integrating capacitor, and a
-conductance loses part of it. Only the common gates' distortion is added to the fitted response,
+charges the node's capacitance, the common gates take it to the integrating capacitor through a tanh
+whose third-order term is fitted, and a conductance loses part of it. Only the common gates' distortion is added to the fitted response,
 because H(s) already holds the fold's linear pole. The buffer's gain and cubic and the rms output
 noise of .noise complete it. The model gives amplitude, THD over harmonics 2 to 17, SFDR and SINAD
 at a code and reference.
@@ -278,12 +278,26 @@ stages give most of the third harmonic. Their common gates run in weak inversion
 swing by about 28 mV at the tone and their capacitance draws a current that is both distorted and
 in quadrature. The clocked steps give the second and fifth harmonics.
 
+Amplitude sweep
+~~~~~~~~~~~~~~~
+
+``make sweep`` runs the model at each corner's model code with the reference pair scaled for tones
+of 25 to 400 mVpp, and puts whole-circuit transients of the extracted core beside it at the
+references of 50, 200 and 400 mVpp (runs/sweep.md and runs/sweep.csv, 2026-12-22 21:45 UTC, on
+the parameters of make model at 21:41 UTC). At 200 mVpp the two agree within 1.5 dB at every
+corner, and at the largest reference within 2.0 dB wherever the tone survives. At 50 mVpp the
+transistors show -63.0 to -66.3 dBc against -67.1 to -69.5 dBc in the model, so a distortion
+floor that does not fall with the signal is not all in the model. The tone compresses above about
+300 mVpp, and no corner reaches 400 mVpp. At ss_cold the reference for 400 mVpp drives the
+biquad out of its tone in both, with a spur near 15 MHz above the harmonics (transistors 320.58
+mVpp, THD -28.56 dBc, SFDR 18.31 dB).
+
 Step-error Monte Carlo
 ~~~~~~~~~~~~~~~~~~~~~~
 
 ``make montecarlo`` draws 1,000 sets of held-state deviations at each corner from the covariance of
 the steps bench's 30 mismatch samples and runs the model on each at the model's code, with the code
-held (runs/montecarlo.md, 2026-12-22 20:58 UTC, on the parameters of make model at 20:48 UTC).
+held (runs/montecarlo.md, 2026-12-22 21:45 UTC, on the parameters of make model at 21:41 UTC).
 Nearly all of the spread is an offset common to every state, about 460 nA, which moves only the
 output's dc level. The steps' shape varies far less, so THD and SFDR hardly move.
 
@@ -296,20 +310,20 @@ output's dc level. The steps' shape varies far less, so THD and SFDR hardly move
      - ss_cold
      - ff_cold
    * - Amplitude, nominal and sigma (dB)
-     - +0.006, 0.067
-     - -0.399, 0.041
-     - +0.032, 0.075
-     - -0.432, 0.072
+     - -0.011, 0.066
+     - -0.407, 0.041
+     - -0.035, 0.072
+     - -0.441, 0.072
    * - THD, nominal and worst (dBc)
-     - -53.25, -52.57
-     - -61.89, -60.85
-     - -54.46, -53.75
-     - -48.41, -47.52
+     - -53.40, -52.71
+     - -62.13, -61.05
+     - -55.27, -54.66
+     - -48.45, -47.55
    * - Draws within 0.5 dB of 200 mVpp
      - 1,000
-     - 993
+     - 986
      - 1,000
-     - 798
+     - 763
 
 The amplitude figures are at one code for every draw. On silicon the trim program searches each die,
 so a die whose step currents move its amplitude picks another code.
@@ -519,5 +533,10 @@ Differential output noise density at each corner's code, .noise estimate with th
 
 The drawn time-variant transconductor (make layout-png).
 
-The curves are made by ``make plots`` from the records in runs/. THD against amplitude from the
-model with transistor points is not drawn yet, because the sweep has not been run.
+.. image:: thd_amplitude.png
+
+THD against the tone's amplitude at each corner's model code, from the model, with the transistor
+points of the extracted core (runs/sweep.csv, make sweep, 2026-12-22 21:45 UTC). A cross marks a
+model point whose largest spur is above the tone.
+
+The curves are made by ``make plots`` from the records in runs/.

@@ -208,4 +208,6 @@ dB from its dc transfer. The model now holds both. The step currents come from t
 transient at the model's code, and each fold node is a state with the common gates' cubic, its
 loss and its pole, fitted to the stage's dc transfer and its response at the tone. The agreement is
 1.17 dB at tt, 0.08 at ss_hot, 1.48 at ss_cold and 1.50 at ff_cold (make model, 2026-12-22 20:48
-UTC, runs/model.md), so the row is met.
+UTC). That fold cubic ran away beyond its fitted range at the sweep's 400 mVpp point at ff_cold,
+so the common gates' transfer is now a tanh with the same third-order term, which gives 1.02,
+0.33, 0.68 and 1.46 dB (make model, 21:41 UTC, runs/model.md). The row is met.

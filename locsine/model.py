@@ -51,12 +51,20 @@ class Code:
 class Fold:
     """Fold node of one integrator, in currents normalized to the driving units' transconductance.
 
-        tau dw/dt = s - T(w) - gamma w,   T(w) = w + t3 w^3
+        tau dw/dt = s - T(w) - gamma w,   T(w) = w + t3 w^3 + ...
 
     s is the net current into the node, T the common gates' current to the integrating capacitor."""
     gamma: float
     tau: float
     t3: float
+
+    def through(self, w):
+        """T(w). A compressing cubic is taken as a tanh with the same third-order term, which stays
+        monotonic where the signal runs past the range of the fit."""
+        if self.t3 < 0.0:
+            limit = 1 / math.sqrt(-3 * self.t3)
+            return limit * np.tanh(w / limit)
+        return w + self.t3 * w**3
 
 
 @dataclass(frozen=True)
@@ -319,7 +327,7 @@ def simulate(levels, f0, q, gain, cubic=(0.0, 0.0), folds=None, tone=TONE, point
     def node(fold, net, w, linear):
         if fold is None:
             return net, 0.0, 0.0
-        through = w + fold.t3 * w**3
+        through = fold.through(w)
         return (net + through - linear, (net - through - fold.gamma * w) / fold.tau,
                 (net - (1 + fold.gamma) * linear) / fold.tau)
 

@@ -37,9 +37,9 @@ def test_zero_spread_gives_the_nominal_figures():
     assert np.all(result.sfdr == result.nominal.sfdr_db)
 
     # the model bench printed these for the same parameters
-    assert round(result.nominal.amplitude_db, 3) == 0.006
-    assert round(result.nominal.thd_db, 2) == -53.25
-    assert round(result.nominal.sfdr_db, 2) == 53.26
+    assert round(result.nominal.amplitude_db, 3) == -0.011
+    assert round(result.nominal.thd_db, 2) == -53.40
+    assert round(result.nominal.sfdr_db, 2) == 53.41
 
 
 def test_sampled_figures_match_figures_one_by_one():

@@ -36,11 +36,11 @@ ss_cold (1.14 V, 0 C), ff_cold (1.26 V, 0 C).
 | output noise, 10 kHz to 200 MHz (uVrms) | at most 400 | 412.8 | **444.9** | 373.3 | 415.0 | schematic | open |
 | CM loop phase margin (deg) | at least 55 | 77.5 to 80.3 over the corners | | | | extracted core | met |
 | mismatch, 10 samples at tt (runs/mismatch.md) | | amplitude -0.04 to +0.10 dB, THD -53.95 to -55.20 dBc, codes 7 and 8 | | | | extracted core | printed |
-| model THD against transistors (dB) | at most 3 | 1.17 | 0.08 | 1.48 | 1.50 | model, extracted core | met |
+| model THD against transistors (dB) | at most 3 | 1.02 | 0.33 | 0.68 | 1.46 | model, extracted core | met |
 | sequencer bench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | | RTL and kit cells | met |
 | sequencer setup, hold slack (ns), route violations | at least 0, 0 | 0.128, 0.191, 0 | | | | routed, slow and fast Liberty | met |
 
-The model row comes from `make model` (the model bench at every corner, 2026-12-22 20:48 UTC,
+The model row comes from `make model` (the model bench at every corner, 2026-12-22 21:41 UTC,
 `runs/model.md`), and the sequencer rows from `signoff sim` runs of the logic and flow benches on
 2026-12-22, which the datasheet names one by one.
 

@@ -1,16 +1,16 @@
 # model
 
-Made by `make model`, finished 2026-12-22 20:48 UTC: the model bench at every corner on the configured netlist
+Made by `make model`, finished 2026-12-22 21:41 UTC: the model bench at every corner on the configured netlist
 (extracted time-variant transconductor, the other blocks' schematics). Each transistor figure is
 one whole-circuit transient at the code of the model's amplitude peak. The agreement row asks for
 at most 3 dB.
 
 | corner | code | model THD (dBc) | THD (dBc) | agreement (dB) | row | model amplitude (dB) | amplitude (dB) | HD2 model / transistors (dBc) | HD3 | HD5 |
 |---|---:|---:|---:|---:|---|---:|---:|---:|---:|---:|
-| tt | 7 | -53.25 | -54.42 | 1.17 | met | 0.006 | 0.039 | -82.73 / -86.79 | -53.26 / -54.42 | -82.95 / -88.59 |
-| ss_hot | 11 | -61.89 | -61.80 | 0.08 | met | -0.399 | -0.285 | -78.45 / -77.49 | -62.05 / -61.96 | -83.05 / -84.06 |
-| ss_cold | 11 | -54.46 | -55.95 | 1.48 | met | 0.032 | 0.083 | -75.75 / -80.08 | -54.55 / -55.98 | -74.32 / -81.64 |
-| ff_cold | 3 | -48.41 | -49.91 | 1.50 | met | -0.432 | -0.379 | -85.16 / -88.40 | -48.41 / -49.92 | -84.11 / -79.71 |
+| tt | 7 | -53.40 | -54.42 | 1.02 | met | -0.011 | 0.039 | -82.70 / -86.79 | -53.41 / -54.42 | -82.77 / -88.59 |
+| ss_hot | 11 | -62.13 | -61.80 | 0.33 | met | -0.407 | -0.285 | -78.43 / -77.49 | -62.32 / -61.96 | -81.75 / -84.06 |
+| ss_cold | 11 | -55.27 | -55.95 | 0.68 | met | -0.035 | 0.083 | -75.62 / -80.08 | -55.33 / -55.98 | -80.27 / -81.64 |
+| ff_cold | 3 | -48.45 | -49.91 | 1.46 | met | -0.441 | -0.379 | -85.15 / -88.40 | -48.46 / -49.92 | -82.15 / -79.71 |
 
 Block parameters at the model's code:
 
