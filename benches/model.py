@@ -47,16 +47,7 @@ FOLD_DECK = """* locsine fold stages, {corner}, code {code}
 {header}
 .include {root}/benches/reference.inc
 .param code={code}
-.param b0={{code-2*floor(code/2)}} b1={{floor(code/2)-2*floor(code/4)}}
-.param b2={{floor(code/4)-2*floor(code/8)}} b3={{floor(code/8)}}
-vdda vdda 0 {{vdd}}
-vtrim0 trim0 0 {{b0*vdd}}
-vtrim1 trim1 0 {{b1*vdd}}
-vtrim2 trim2 0 {{b2*vdd}}
-vtrim3 trim3 0 {{b3*vdd}}
-biref vdda iref i=10u tc1=3.3317e-3
-riref vdda iref 10meg
-vvcm vcm 0 {{vcmv}}
+{supplies}vvcm vcm 0 {{vcmv}}
 vrefp vrefp 0 {{vcmv+vref/2}}
 vrefn vrefn 0 {{vcmv-vref/2}}
 xbias iref trim0 trim1 trim2 trim3 vcm vbp vbr vbps vbcg vbnc vbnb vbpt vbpb vdda 0 locsine_bias
@@ -208,7 +199,7 @@ def fold_stages(folder, head, code):
     gmd = "".join(f"xgd{index} inp inn fxp fxn vbp vdda 0 locsine_gm\n" for index in range(10))
     gmc = "".join(f"xgc{index} inp inn fyp fyn vbp vdda 0 locsine_gm\n" for index in range(10))
     deck = FOLD_DECK.format(corner=os.environ["SIGNOFF_CORNER"], code=code, header=head, root=ROOT,
-                            units=gmd + gmc, level=FOLD_LEVEL, low=blocks.VCM - FOLD_SPAN / 2,
+                            supplies=blocks.SUPPLIES, units=gmd + gmc, level=FOLD_LEVEL, low=blocks.VCM - FOLD_SPAN / 2,
                             high=blocks.VCM + FOLD_SPAN / 2, tone=model.TONE)
     where, text = blocks.simulate(f"fold_{code}", deck, folder)
     data = np.loadtxt(where / "fold.txt", ndmin=2)
