@@ -6,10 +6,12 @@
 import datetime
 import re
 import sys
-import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+from benches import blocks  # noqa: E402
+
 FIGURE = re.compile(r"^(\w+) = (-?[0-9.]+)$")
 FIGURES = ["model_code", "model_amplitude_db", "amplitude_db", "model_thd_db", "thd_db", "thd_agreement_db",
            "model_sfdr_db", "sfdr_db", "model_hd2_dbc", "hd2_dbc", "model_hd3_dbc", "hd3_dbc", "model_hd5_dbc",
@@ -17,19 +19,15 @@ FIGURES = ["model_code", "model_amplitude_db", "amplitude_db", "model_thd_db", "
 LIMIT_DB = 3.0
 
 
-def corners():
-    return [corner["name"] for corner in tomllib.loads((ROOT / "signoff/locsine.limits.toml").read_text())["corner"]]
-
-
 def parse(log):
     figures = dict(FIGURE.match(line).groups() for line in log.splitlines() if FIGURE.match(line))
     missing = [name for name in FIGURES if name not in figures]
     if missing:
         raise ValueError(f"no {', '.join(missing)}")
-    blocks = [line for line in log.splitlines() if line.startswith("model at code ")]
-    if len(blocks) != 1:
+    described = [line for line in log.splitlines() if line.startswith("model at code ")]
+    if len(described) != 1:
         raise ValueError("no line of the model's block parameters")
-    return figures, blocks[0]
+    return figures, described[0]
 
 
 def main():
@@ -38,10 +36,10 @@ def main():
     folder, command = Path(sys.argv[1]) / "spec/model", sys.argv[2]
     rows, notes, failed = [], [], []
     stamps = []
-    for corner in corners():
+    for corner in [corner["name"] for corner in blocks.corners()]:
         log = folder / corner / "command.log"
         try:
-            figures, blocks = parse(log.read_text())
+            figures, described = parse(log.read_text())
         except OSError as error:
             failed.append(f"{corner}: {error.filename}: {error.strerror}")
             continue
@@ -55,7 +53,7 @@ def main():
                     f"| {figures['model_amplitude_db']} | {figures['amplitude_db']} "
                     f"| {figures['model_hd2_dbc']} / {figures['hd2_dbc']} | {figures['model_hd3_dbc']} / {figures['hd3_dbc']} "
                     f"| {figures['model_hd5_dbc']} / {figures['hd5_dbc']} |")
-        notes.append(f"- {corner}: {blocks}")
+        notes.append(f"- {corner}: {described}")
 
     end = max(stamps).strftime("%Y-%m-%d %H:%M UTC") if stamps else "no finished corner"
     lines = ["# model", "",

@@ -6,7 +6,6 @@ import shutil
 import sys
 import textwrap
 import time
-import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
@@ -15,7 +14,7 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
-from benches import tone  # noqa: E402
+from benches import blocks, tone  # noqa: E402
 from locsine import model, spectrum  # noqa: E402
 
 MODEL = ROOT / "build/model/spec/model"
@@ -59,10 +58,6 @@ class Transient:
     points: int
     minutes: float
     spur: tuple
-
-
-def all_corners():
-    return [corner["name"] for corner in tomllib.loads((ROOT / "signoff/locsine.limits.toml").read_text())["corner"]]
 
 
 def scaled_reference(reference, nominal_vpp, target_mvpp):
@@ -225,7 +220,7 @@ def main():
     parser.add_argument("corners", nargs="*", help="corners to sweep (every corner of the limits when none)")
     parser.add_argument("--command", help="the command named in the record")
     arguments = parser.parse_args()
-    known = all_corners()
+    known = [corner["name"] for corner in blocks.corners()]
     corners = arguments.corners or known
     unknown = [corner for corner in corners if corner not in known]
     if unknown:
