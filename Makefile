@@ -87,7 +87,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 # the test command: unit tests, then sign-off of every configuration; only SIGNOFF PASS is signed off
 test: build-all
-	$(RUN) python -m pytest -q
+	$(RUN) python -m pytest -q -rx
 	@status=0; for config in $(CONFIGS); do $(RUN) signoff run $$config || status=1; done; \
 	echo "signoff/pending:"; cat signoff/pending; exit $$status
 

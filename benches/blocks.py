@@ -1,7 +1,7 @@
 """Block benches that no row locks: gm (Gu, tuning exponent, HD3), ac (f0 and Q for every code, the
-trimmed code's Q, integrator gains and tone gain), op (the stack table) and crossings (the shortest
-benches at the crossings that the ranges allow). Each writes its record to runs/ with the command
-and date that made it.
+trimmed code's Q, integrator gains and tone gain), op (the stack table and the supply current by block)
+and crossings (the shortest benches at the crossings that the ranges allow, then the trimmed tone there).
+Each writes its record to runs/ with the command and date that made it.
 
     python3 benches/blocks.py ac|gm|op|crossings
 """
@@ -40,6 +40,8 @@ CROSSINGS = [
     {"name": "ss_hot_fastpassives", "process": "ss", "vdd": 1.14, "temp": 105, "res": "bcs", "cap": "bcs"},
     {"name": "tt_slowpassives", "process": "tt", "vdd": 1.2, "temp": 27, "res": "wcs", "cap": "wcs"},
     {"name": "tt_fastpassives", "process": "tt", "vdd": 1.2, "temp": 27, "res": "bcs", "cap": "bcs"},
+    {"name": "sf_hot", "process": "sf", "vdd": 1.14, "temp": 105},
+    {"name": "fs_hot", "process": "fs", "vdd": 1.14, "temp": 105},
 ]
 
 # devices meant to run in triode, switch fully or hold no current: switches, logic, the cascode-bias
@@ -399,6 +401,44 @@ def op_table(job):
     return sorted(rows), f"{start_ns:.0f} to {stop * 1e9:.0f} ns"
 
 
+# supply current of each block at its own zero-volt sense source, from the held operating point
+BLOCK_SUPPLIES = [("bias", "bias", r"xbias"), ("tvt", "input transconductor", r"xtvt"),
+                  ("units", "units", r"xg[bcd]\d+"), ("fold", "fold stages", r"xf[xy]"),
+                  ("cmfb", "common-mode loops", r"xc[xy]"), ("buffer", "buffer", r"xbuf")]
+
+
+def split_supplies(text):
+    """locsine_loops with each block's vdda pin on a sense source of its own."""
+    lines = []
+    for line in text.splitlines():
+        for key, _, pattern in BLOCK_SUPPLIES:
+            if re.match(rf"{pattern} ", line) and " vdda " in line:
+                line = line.replace(" vdda ", f" vdda_{key} ")
+                break
+        lines.append(line)
+        if line.startswith(".subckt locsine_loops"):
+            lines += [f"vsense_{key} vdda vdda_{key} 0" for key, _, _ in BLOCK_SUPPLIES]
+    return "\n".join(lines) + "\n"
+
+
+def block_currents(corner, code):
+    """Current from vdda into each block, and the total with the bench's reference current."""
+    split = ROOT / "build/blocks/locsine_loops_split.inc"
+    split.parent.mkdir(parents=True, exist_ok=True)
+    split.write_text(split_supplies((ROOT / "build/locsine_loops.inc").read_text()))
+    names = [f"i(v.xdut.vsense_{key})" for key, _, _ in BLOCK_SUPPLIES]
+    control = "op\nprint i(vdda) @biref[i] " + " ".join(names) + "\n"
+    deck = ac_deck(corner, code, control=control).replace(f"{ROOT}/build/locsine_loops.inc", str(split))
+    folder, text = simulate(f"currents_{corner['name']}", deck)
+    found = need(values(text), ["i(vdda)", "@biref[i]"] + names, folder)
+    total, reference, currents = -found[0], found[1], found[2:]
+    # what is left is the 10 Mohm beside the reference source
+    if abs(sum(currents) + reference - total) > 0.5e-6:
+        sys.exit(f"{folder}: the blocks' currents and the reference sum to {sum(currents) + reference:.4g} A "
+                 f"against {total:.4g} A on vdda")
+    return total, reference, dict(zip([name for _, name, _ in BLOCK_SUPPLIES], currents))
+
+
 def op_lines(jobs, tables):
     lines = ["Least margin vds - vdss of each device over 200 ns of a whole-circuit transient at the corner's",
              f"trimmed code (schematic, sequencer running, reference pair {VREF * 1e3:.1f} mV), so the signal peaks are",
@@ -410,6 +450,67 @@ def op_lines(jobs, tables):
         lines += [f"## {corner['name']} (code {code}, {window})", "",
                   f"{len(short)} of {len(held)} devices below 50 mV.", "", "| device | margin (mV) |", "|---|---|"]
         lines += [f"| {path} | {margin * 1e3:.1f} |" for margin, path in held[:max(len(short), 5)]] + [""]
+    return lines
+
+
+# tone: the tone bench's trim search and chosen code at a crossing, on the configuration's cells with
+# the drawn core extracted, which a short signoff run of the noise bench at tt writes
+
+TONE_FIGURES = ["trim_code", "measurements", "untrimmed_error_db", "amplitude_error_db", "thd_db", "sfdr_db",
+                "x_cm_mv", "y_cm_mv"]
+
+
+def configured_cells():
+    folder = ROOT / "build/blocks/cells"
+    done = subprocess.run(["signoff", "sim", "signoff/locsine.toml", "noise", "--corner", "tt", "--out", str(folder)],
+                          cwd=ROOT, capture_output=True, text=True)
+    cells = folder / "spec/noise/tt/cells.spice"
+    if not cells.is_file():
+        sys.exit(f"signoff sim of the noise bench wrote no cells.spice (exit {done.returncode}): {done.stdout[-400:]}")
+    if "extracted" not in cells.read_text()[:400]:
+        sys.exit(f"{cells} does not hold the extracted core")
+    return cells
+
+
+def tone_point(job):
+    corner, cells = job
+    folder = ROOT / f"build/blocks/tone_{corner['name']}"
+    if folder.exists():
+        for stale in folder.iterdir():
+            stale.unlink()
+    folder.mkdir(parents=True, exist_ok=True)
+    models = KIT / "libs.tech/ngspice/models"
+    (folder / "header.spice").write_text("\n".join([
+        f".lib {models}/cornerMOSlv.lib mos_{corner['process']}",
+        f".lib {models}/cornerRES.lib res_{corner.get('res', 'typ')}",
+        f".lib {models}/cornerCAP.lib cap_{corner.get('cap', 'typ')}",
+        ".option seed=1", f".temp {corner['temp']}", f".param vdd={corner['vdd']}", f".param vddd={corner['vdd']}"]) + "\n")
+    (folder / ".spiceinit").write_text("set num_threads=1\n" + "".join(
+        f"osdi {path}\n" for path in sorted((KIT / "libs.tech/ngspice/osdi").glob("*.osdi"))))
+    environment = os.environ | {"SIGNOFF_DIR": str(folder), "SIGNOFF_HEADER": str(folder / "header.spice"),
+                                "SIGNOFF_NETLIST": str(cells), "SIGNOFF_CORNER": corner["name"],
+                                "SPICE_USERINIT_DIR": str(folder), "PDK_ROOT": str(KIT.parent)}
+    done = subprocess.run([sys.executable, "benches/tone.py"], cwd=ROOT, capture_output=True, text=True, env=environment)
+    (folder / "command.log").write_text(done.stdout + done.stderr)
+    if done.returncode:
+        return {"failure": (done.stderr.strip().splitlines() or [f"exit {done.returncode}"])[-1]}
+    return dict(zip(TONE_FIGURES, need(values(done.stdout), TONE_FIGURES, folder)))
+
+
+def tone_lines(places, results):
+    lines = ["The tone bench at each crossing: the trim search on the schematic from code 8, then the chosen",
+             "code on the cells with the drawn core extracted; amplitudes against 200 mVpp, the untrimmed one at",
+             "code 8 of the search.", "",
+             "| corner | trimmed code | measurements | before trim (dB) | after trim (dB) | THD (dBc) | SFDR (dB) "
+             "| x cm (mV) | y cm (mV) |", "|---|---|---|---|---|---|---|---|---|"]
+    for corner in places:
+        found = results[corner["name"]]
+        if "failure" in found:
+            lines.append(f"| {corner['name']} | failed: {found['failure']} |" + " |" * 7)
+            continue
+        lines.append(f"| {corner['name']} | {found['trim_code']:.0f} | {found['measurements']:.0f} "
+                     f"| {found['untrimmed_error_db']:+.3f} | {found['amplitude_error_db']:+.3f} | {found['thd_db']:.2f} "
+                     f"| {found['sfdr_db']:.2f} | {found['x_cm_mv']:+.1f} | {found['y_cm_mv']:+.1f} |")
     return lines
 
 
@@ -440,7 +541,17 @@ def main():
         tables = pool_map(op_table, jobs)
 
     if what == "op":
-        record("op", op_lines(jobs, tables))
+        typical = next(corner for corner, _ in jobs if corner["name"] == "tt")
+        code = sweeps["tt"][1]["code"]
+        total, reference, currents = block_currents(typical, code)
+        lines = op_lines(jobs, tables) + [
+            f"## Supply current by block, tt (code {code})", "",
+            f"From vdda at the operating point with the sequencer outputs held at level 4: {total * 1e6:.1f} uA in all",
+            f"({total * typical['vdd'] * 1e3:.3f} mW), of which {reference * 1e6:.1f} uA is the bench's reference current",
+            "into iref. The sequencer's own supply, vddd, is not counted.", "",
+            "| block | current (uA) | share (%) |", "|---|---:|---:|"]
+        lines += [f"| {name} | {value * 1e6:.1f} | {100 * value / total:.1f} |" for name, value in currents.items()]
+        record("op", lines)
 
     if what == "crossings":
         lines = ["The shortest block benches at the crossings that the ranges allow: slow transistors cold with",
@@ -448,7 +559,13 @@ def main():
                  "passives, and typical transistors with slow and with fast passives. Schematic.", "", "## ac", ""] + ac_lines(sweeps)[-(len(places) + 3):]
         lines += ["", "## gm", ""] + gm_lines(places, sweeps)[-(len(places) + 2):]
         lines += ["", "## op", ""] + op_lines(jobs, tables)[5:]
+        cells = configured_cells()
+        tones = dict(zip([corner["name"] for corner in places], pool_map(tone_point, [(corner, cells) for corner in places])))
+        lines += ["## tone", ""] + tone_lines(places, tones)
         record("crossings", lines)
+        failed = [name for name, found in tones.items() if "failure" in found]
+        if failed:
+            sys.exit(f"the tone bench failed at {', '.join(failed)}; the record says so")
 
 
 if __name__ == "__main__":

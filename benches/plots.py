@@ -103,17 +103,18 @@ def spectrum_plot():
     figure.savefig(DOC / "tone_spectrum.png")
 
 
-def amplitude_plot():
-    text = read("ac.md")
-    header, rows = table(text, "code", "ac.md")
-    # the second table under "code" is the tone gain; find it by its corner columns alone
-    gains = None
+def tone_gains(text):
+    """Header and rows of the ac record's tone gain for every code, the table under "code" whose
+    columns are the corners alone."""
     for index, line in enumerate(text.splitlines()):
         if line.startswith("| code | ") and "f0" not in line:
-            gains = table("\n".join(text.splitlines()[index:]), "code", "ac.md")
-    if gains is None:
-        raise RecordError("runs/ac.md has no tone gain for every code")
-    header, rows = gains
+            return table("\n".join(text.splitlines()[index:]), "code", "ac.md")
+    raise RecordError("runs/ac.md has no tone gain for every code")
+
+
+def amplitude_plot():
+    text = read("ac.md")
+    header, rows = tone_gains(text)
     vref = reference_vpp()
     figure, axes = plt.subplots(figsize=(6.4, 3.6), dpi=100)
     notes = [made(text, "ac.md")]
