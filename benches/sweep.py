@@ -24,7 +24,12 @@ RECORD, TABLE = ROOT / "runs/sweep.md", ROOT / "runs/sweep.csv"
 
 # output amplitudes in mVpp, reached by scaling the reference pair; transients at three of them
 TARGETS = (25, 50, 100, 150, 200, 250, 300, 400)
-TRANSIENT_TARGETS = (50, 200, 400)
+TRANSIENT_TARGETS = (50, 200, 300, 400)
+# the largest amplitude that the datasheet states: up to it the tone must stay a tone, with every
+# bin off the tone's multiples below NON_HARMONIC_DBC; the model's tone within MODEL_TRACK_DB of each target
+LARGEST_MVPP = 300
+NON_HARMONIC_DBC = -60.0
+MODEL_TRACK_DB = 1.0
 WORKERS = 3
 # the start-up table prints node voltages to about 1 uV
 PAIR_TOLERANCE = 1e-5
@@ -159,6 +164,23 @@ def parameters_of(corner):
     return model.load(folder / "model_parameters.json"), stamp.strftime("%Y-%m-%d %H:%M UTC")
 
 
+def misses(model_rows, transients):
+    """Points where the tone does not stay a tone up to the largest amplitude, or the model does not
+    follow its target, each as a line of the record's failures."""
+    found = []
+    for (corner, target), point in sorted(transients.items()):
+        if point.tone.skirt_dbc >= NON_HARMONIC_DBC:
+            beyond = f", above the largest amplitude of {LARGEST_MVPP} mVpp" if target > LARGEST_MVPP else ""
+            found.append(f"{corner} at {target} mVpp: transistors' largest bin off the harmonics at "
+                         f"{point.tone.skirt_dbc:.2f} dBc, not below {NON_HARMONIC_DBC:g} dBc{beyond}")
+    for row, _ in model_rows:
+        error = 20 * math.log10(row.vpp_mv / row.target_mvpp)
+        if abs(error) > MODEL_TRACK_DB:
+            found.append(f"{row.corner} at {row.target_mvpp:g} mVpp: the model's tone is {row.vpp_mv:.2f} mVpp, "
+                         f"{error:+.2f} dB from its target")
+    return found
+
+
 def record(command, stamp, corners, skipped, setups, model_rows, transients, failed):
     paragraphs = [
         f"Made by `{command}` on {stamp}. The parameters are read from build/model, where `make model` runs the "
@@ -177,7 +199,10 @@ def record(command, stamp, corners, skipped, setups, model_rows, transients, fai
         "and the start-up solution in each run's log shows it across vrefp and vrefn. The other targets have no "
         f"transient. Up to {WORKERS} transients ran at once on one ngspice thread each, and their minutes are "
         "wall time. The largest spur is the highest bin of the record other than dc and the tone, harmonics "
-        "included.",
+        "included, and the largest bin off the harmonics is the highest bin that is no multiple of the tone. Up to "
+        f"{LARGEST_MVPP} mVpp, the largest amplitude, that bin must stay below {NON_HARMONIC_DBC:g} dBc, and the "
+        f"model's tone must stay within {MODEL_TRACK_DB:g} dB of each target; every point that does not is listed "
+        "under Failures.",
     ]
     if skipped:
         paragraphs.append(f"Not run: {', '.join(skipped)}, because the sweep was limited to {', '.join(corners)}.")
@@ -203,12 +228,12 @@ def record(command, stamp, corners, skipped, setups, model_rows, transients, fai
 
     lines += ["", "## Transients", "",
               "| corner | target (mVpp) | pair in the deck (mV) | pair at the pins (mV) | largest spur (MHz) "
-              "| spur (dBc) | time points | minutes | folder |",
-              "|---|---:|---:|---:|---:|---:|---:|---:|---|"]
+              "| spur (dBc) | largest bin off the harmonics (dBc) | time points | minutes | folder |",
+              "|---|---:|---:|---:|---:|---:|---:|---:|---:|---|"]
     for (corner, target), point in sorted(transients.items(), key=lambda item: (corners.index(item[0][0]), item[0][1])):
         lines.append(f"| {corner} | {target} | {point.reference * 1e3:.3f} | {point.pair * 1e3:.3f} "
-                     f"| {point.spur[0] / 1e6:.0f} | {point.spur[1]:.2f} | {point.points} | {point.minutes:.1f} "
-                     f"| build/sweep/{corner}/{target}mvpp |")
+                     f"| {point.spur[0] / 1e6:.0f} | {point.spur[1]:.2f} | {point.tone.skirt_dbc:.2f} | {point.points} "
+                     f"| {point.minutes:.1f} | build/sweep/{corner}/{target}mvpp |")
 
     lines += ["", "## Failures", ""]
     lines += [f"- {line}" for line in failed] if failed else ["None."]
@@ -278,6 +303,7 @@ def main():
             except Exception as error:
                 failed.append(f"{corner} at {target} mVpp: {type(error).__name__}: {error}")
 
+    failed += misses(model_rows, transients)
     rows = [row for row, _ in model_rows]
     for corner, target in sorted(transients, key=lambda key: (corners.index(key[0]), key[1])):
         point = transients[corner, target]

@@ -1,5 +1,6 @@
 import math
 from pathlib import Path
+from types import SimpleNamespace
 
 import numpy as np
 import pytest
@@ -92,3 +93,27 @@ def test_reader_refuses_a_bad_record(name):
 def test_reader_refuses_an_empty_file():
     with pytest.raises(plots.RecordError):
         plots.sweep_rows("")
+
+
+def transient_point(corner, target, skirt):
+    return sweep.Transient(corner, target, 0.05, 0.05, SimpleNamespace(skirt_dbc=skirt), 1000, 1.0, (15e6, skirt))
+
+
+def model_row(corner, target, vpp):
+    return sweep.Row(corner, "model", 7, target, 50.0, vpp, -60.0, 60.0), 50.0
+
+
+def test_misses_name_a_tone_that_does_not_stay_a_tone():
+    points = {("tt", 300): transient_point("tt", 300, -59.5), ("tt", 200): transient_point("tt", 200, -75.0),
+              ("ss_cold", 400): transient_point("ss_cold", 400, -18.31)}
+    found = sweep.misses([], points)
+    assert len(found) == 2
+    assert found[0].startswith("ss_cold at 400 mVpp") and "above the largest amplitude" in found[0]
+    assert found[1].startswith("tt at 300 mVpp") and "-59.50 dBc" in found[1]
+
+
+def test_misses_name_a_model_tone_off_its_target():
+    rows = [model_row("ss_cold", 400, 85.92), model_row("tt", 200, 201.0), model_row("tt", 50, 44.0)]
+    found = sweep.misses(rows, {})
+    assert [line.split(":")[0] for line in found] == ["ss_cold at 400 mVpp", "tt at 50 mVpp"]
+    assert "-13.36 dB" in found[0]
