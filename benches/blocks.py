@@ -135,8 +135,8 @@ xdut vdda 0 vddd trim0 trim1 trim2 trim3 iref vcm vrefp vrefn outp outn cmx cmx 
 {hold}cload outp outn 1p
 cloadp outp 0 50f
 cloadn outn 0 50f
-.nodeset v(xp)={vcm} v(xn)={vcm} v(yp)={vcm} v(yn)={vcm} v(xdut.fxp)=0.62 v(xdut.fxn)=0.62
-+ v(xdut.fyp)=0.62 v(xdut.fyn)=0.62 v(xdut.xfx.qp)=0.17 v(xdut.xfx.qn)=0.17 v(xdut.xfy.qp)=0.17 v(xdut.xfy.qn)=0.17
+.nodeset v(xp)={vcm} v(xn)={vcm} v(yp)={vcm} v(yn)={vcm} v(xdut.fxp)=0.64 v(xdut.fxn)=0.64
++ v(xdut.fyp)=0.64 v(xdut.fyn)=0.64 v(xdut.xfx.qp)=0.17 v(xdut.xfx.qn)=0.17 v(xdut.xfy.qp)=0.17 v(xdut.xfy.qn)=0.17
 + v(cmx)=0.25 v(cmy)=0.25 v(outp)=0.88 v(outn)=0.88
 .control
 {control}.endc

@@ -54,8 +54,8 @@ xmp0 vbp vbp vdd vdd sg13_lv_pmos w=58.2u l=1u ng=30 as=11.64p ad=11.06p ps=74.0
 
 * return bias: 16 cells of tail current into one finger of a return with eight times its resistor
 xmp1 vbr vbp vdd vdd sg13_lv_pmos w=31.04u l=1u ng=16 as=6.48p ad=5.898p ps=41.6u pd=37.12u
-xmn1 vbr vbr rr vss sg13_lv_nmos w=5u l=2u as=1.7p ad=1.7p ps=10.68u pd=10.68u
-xrr rr vss vss rppd w=1e-6 l=104e-6
+xmn1 vbr vbr rr vss sg13_lv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xrr rr vss vss rppd w=1e-6 l=44.6e-6
 
 * ptat diode, 10 uA in fingers of 1.25 uA, for the pull-down, cascode and common-mode bias
 xmc2 vbpt iref vss vss sg13_lv_nmos w=8u l=4u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u
@@ -64,25 +64,28 @@ xmpt vbpt vbpt vdd vdd sg13_lv_pmos w=16u l=2u ng=8 as=3.64p ad=3.04p ps=23.64u 
 * fold source bias: two fingers of a source with five times its resistor
 xmc3 vbps iref vss vss sg13_lv_nmos w=4u l=4u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
 xmps vbps vbps sps vdd sg13_lv_pmos w=20u l=1u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u
-xrps vdd sps vss rppd w=1e-6 l=150e-6
+xrps vdd sps vss rppd w=1e-6 l=135e-6
 
 * pull-down bias: one finger of the fixed part
 xmp5 vbnb vbpt vdd vdd sg13_lv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xmn5 vbnb vbnb vss vss sg13_lv_nmos w=10u l=2u as=3.4p ad=3.4p ps=20.68u pd=20.68u
 
-* pull-down cascode gate: a cascode replica on a triode device and a diode in parallel, which
-* hold the pull-down near 0.17 V from cold, where the triode device sets it, to hot, where the diode does
+* pull-down cascode gate: a cascode replica standing on a tap of the supply, so the pull-downs sit
+* near 0.17 V at every corner, which splits the room under the integrator nodes evenly between
+* pull-down and cascode at 105 C
 xmp6 vbnc vbpt vdd vdd sg13_lv_pmos w=4u l=2u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
-xmn6c vbnc vbnc kn vss sg13_lv_nmos w=10u l=1.5u as=3.4p ad=3.4p ps=20.68u pd=20.68u
-xmn6 kn vbnc vss vss sg13_lv_nmos w=0.9u l=2u as=0.306p ad=0.306p ps=2.48u pd=2.48u
-xmn6d kn kn vss vss sg13_lv_nmos w=14u l=2u ng=2 as=4.76p ad=2.66p ps=29.36u pd=14.76u
+xmn6c vbnc vbnc kn vss sg13_lv_nmos w=16u l=1.5u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u
+xrna vdd kn vss rppd w=0.5e-6 l=158.8e-6
+xrnb kn vss vss rppd w=0.5e-6 l=20.1e-6
 
-* common-gate bias: a pmos follower from vcm into a divider puts the fold nodes above the integrator
-* nodes by a pmos source-gate voltage, which grows with the pairs' own from fast to slow
-xmfs vf vbpt vdd vdd sg13_lv_pmos w=12u l=2u ng=6 as=2.88p ad=2.28p ps=18.88u pd=14.28u
-xmfv vss vcm vf vf sg13_lv_pmos w=8u l=1u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
-xrfa vf vbcg vss rppd w=0.5e-6 l=269e-6
-xrfb vbcg vss vss rppd w=0.5e-6 l=38e-6
+* common-gate bias: a common-gate replica at a tenth of the current hangs from a divider of the
+* supply that four ptat fingers lift by 2.5 uA over its 34 kohm, so the fold nodes sit at 0.62 V
+* cold and 0.65 V hot at 1.14 V, whatever the pmos threshold
+xrfa vdd vfd vss rppd w=0.5e-6 l=146.9e-6
+xrfb vfd vss vss rppd w=0.5e-6 l=117.9e-6
+xmfs vfd vbpt vdd vdd sg13_lv_pmos w=8u l=2u ng=4 as=1.82p ad=1.52p ps=13.64u pd=11.04u
+xmfv vbcg vbcg vfd vdd sg13_lv_pmos w=8u l=0.3u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
+xmc4 vbcg iref vss vss sg13_lv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * untrimmed buffer bias, 7.5 uA into one finger of a buffer source
 xmcbuf vbpb iref vss vss sg13_lv_nmos w=6u l=4u ng=3 as=1.44p ad=1.44p ps=9.44u pd=9.44u

@@ -41,15 +41,17 @@ xgc7 xp xn fyp fyn vbp vdda vss locsine_gm
 xgc8 xp xn fyp fyn vbp vdda vss locsine_gm
 xgc9 xp xn fyp fyn vbp vdda vss locsine_gm
 
-* returns of the tail current, one per fold node: 127 cells at x, 80 at y, in 5u fingers of 16 cells
-xmrxp fxp vbr rxp vss sg13_lv_nmos w=40u l=2u ng=8 as=9.1p ad=7.6p ps=53.64u pd=43.04u
-xmrxn fxn vbr rxn vss sg13_lv_nmos w=40u l=2u ng=8 as=9.1p ad=7.6p ps=53.64u pd=43.04u
-xrrxp rxp vss vss rppd w=1e-6 l=13e-6
-xrrxn rxn vss vss rppd w=1e-6 l=13e-6
-xmryp fyp vbr ryp vss sg13_lv_nmos w=25u l=2u ng=5 as=5.5p ad=5.5p ps=32.2u pd=32.2u
-xmryn fyn vbr ryn vss sg13_lv_nmos w=25u l=2u ng=5 as=5.5p ad=5.5p ps=32.2u pd=32.2u
-xrryp ryp vss vss rppd w=1e-6 l=20.8e-6
-xrryn ryn vss vss rppd w=1e-6 l=20.8e-6
+* returns of the tail current, one per fold node: 127 cells at x, 80 at y, in 2u fingers of 16
+* cells; the degeneration drops at most 0.2 V at code 15 with slow passives, and the channel, narrow
+* for a low transconductance, takes the headroom that is left
+xmrxp fxp vbr rxp vss sg13_lv_nmos w=16u l=2u ng=8 as=3.64p ad=3.04p ps=23.64u pd=19.04u
+xmrxn fxn vbr rxn vss sg13_lv_nmos w=16u l=2u ng=8 as=3.64p ad=3.04p ps=23.64u pd=19.04u
+xrrxp rxp vss vss rppd w=1e-6 l=5.58e-6
+xrrxn rxn vss vss rppd w=1e-6 l=5.58e-6
+xmryp fyp vbr ryp vss sg13_lv_nmos w=10u l=2u ng=5 as=2.2p ad=2.2p ps=14.2u pd=14.2u
+xmryn fyn vbr ryn vss sg13_lv_nmos w=10u l=2u ng=5 as=2.2p ad=2.2p ps=14.2u pd=14.2u
+xrryp ryp vss vss rppd w=1e-6 l=8.92e-6
+xrryn ryn vss vss rppd w=1e-6 l=8.92e-6
 
 * fold stages with their phase leads, and their common-mode loops
 xfx fxp fxn xp xn yn yp vcmx vbps vbcg vbnc vbnb vdda vss locsine_fold
@@ -57,12 +59,12 @@ xfy fyp fyn yp yn xp xn vcmy vbps vbcg vbnc vbnb vdda vss locsine_fold
 xcx xp xn vcm vcmx vbpt vbnb vdda vss locsine_cmfb
 xcy yp yn vcm vcmy vbpt vbnb vdda vss locsine_cmfb
 
-* integrating capacitors, 1.5 pF, each with a series resistor: its lead grows with the passives,
-* where the gate-capacitance lead falls short, at the slow corners
-xrxp xp cxp vss rppd w=8e-6 l=4.1e-6
-xrxn xn cxn vss rppd w=8e-6 l=4.1e-6
-xryp yp cyp vss rppd w=8e-6 l=4.1e-6
-xryn yn cyn vss rppd w=8e-6 l=4.1e-6
+* integrating capacitors, 1.5 pF, each with a 65 ohm series resistor: its lead grows with the
+* passives, where the gate-capacitance lead of the fold stages shrinks
+xrxp xp cxp vss rppd w=8e-6 l=2e-6
+xrxn xn cxn vss rppd w=8e-6 l=2e-6
+xryp yp cyp vss rppd w=8e-6 l=2e-6
+xryn yn cyn vss rppd w=8e-6 l=2e-6
 xcxp cxp vss cap_cmim w=31.6u l=31.6u
 xcxn cxn vss cap_cmim w=31.6u l=31.6u
 xcyp cyp vss cap_cmim w=31.6u l=31.6u
