@@ -74,18 +74,19 @@ xmn5 vbnb vbnb vss vss sg13_lv_nmos w=10u l=2u as=3.4p ad=3.4p ps=20.68u pd=20.6
 * near 0.17 V at every corner, which splits the room under the integrator nodes evenly between
 * pull-down and cascode at 105 C
 xmp6 vbnc vbpt vdd vdd sg13_lv_pmos w=4u l=2u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
-xmn6c vbnc vbnc kn vss sg13_lv_nmos w=16u l=1.5u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u
+xmn6c vbnc vbnc kn vss sg13_lv_nmos w=10u l=1.5u as=3.4p ad=3.4p ps=20.68u pd=20.68u
 xrna vdd kn vss rppd w=0.5e-6 l=158.8e-6
 xrnb kn vss vss rppd w=0.5e-6 l=20.1e-6
 
-* common-gate bias: a common-gate replica at a tenth of the current hangs from a divider of the
-* supply that four ptat fingers lift by 2.5 uA over its 34 kohm, so the fold nodes sit at 0.62 V
-* cold and 0.65 V hot at 1.14 V, whatever the pmos threshold
-xrfa vdd vfd vss rppd w=0.5e-6 l=146.9e-6
-xrfb vfd vss vss rppd w=0.5e-6 l=117.9e-6
-xmfs vfd vbpt vdd vdd sg13_lv_pmos w=8u l=2u ng=4 as=1.82p ad=1.52p ps=13.64u pd=11.04u
+* common-gate bias: a common-gate replica at a tenth of the current hangs from a supply divider that
+* six ptat fingers lift by 5 uA over its 34 kohm, so the fold nodes follow the common gates' vdsat
+* from 0.61 V cold to 0.65 V hot, whatever the pmos threshold; the replica's sink copies the
+* pull-down bias, whose weak inversion keeps it saturated on the low gate voltage
+xrfa vdd vfd vss rppd w=0.5e-6 l=181.1e-6
+xrfb vfd vss vss rppd w=0.5e-6 l=102.3e-6
+xmfs vfd vbpt vdd vdd sg13_lv_pmos w=12u l=2u ng=6 as=2.88p ad=2.28p ps=18.88u pd=14.28u
 xmfv vbcg vbcg vfd vdd sg13_lv_pmos w=8u l=0.3u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
-xmc4 vbcg iref vss vss sg13_lv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmc4 vbcg vbnb vss vss sg13_lv_nmos w=20u l=2u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u
 
 * untrimmed buffer bias, 7.5 uA into one finger of a buffer source
 xmcbuf vbpb iref vss vss sg13_lv_nmos w=6u l=4u ng=3 as=1.44p ad=1.44p ps=9.44u pd=9.44u

@@ -16,9 +16,9 @@ xrsn vdd ssn vss rppd w=1e-6 l=27e-6
 xmgp op vbcg fp vdd sg13_lv_pmos w=80u l=0.3u ng=16 as=16.7p ad=15.2p ps=96.68u pd=86.08u
 xmgn on vbcg fn vdd sg13_lv_pmos w=80u l=0.3u ng=16 as=16.7p ad=15.2p ps=96.68u pd=86.08u
 
-* pull-down cascodes, wide for the least vdsat
-xmcp op vbnc qp vss sg13_lv_nmos w=160u l=1.5u ng=16 as=33.4p ad=30.4p ps=186.7u pd=166.1u
-xmcn on vbnc qn vss sg13_lv_nmos w=160u l=1.5u ng=16 as=33.4p ad=30.4p ps=186.7u pd=166.1u
+* pull-down cascodes
+xmcp op vbnc qp vss sg13_lv_nmos w=100u l=1.5u ng=10 as=22.0p ad=19.0p ps=124.4u pd=103.8u
+xmcn on vbnc qn vss sg13_lv_nmos w=100u l=1.5u ng=10 as=22.0p ad=19.0p ps=124.4u pd=103.8u
 
 * pull-down: four fifths fixed and wide for headroom, a fifth under common-mode control and short
 * for a fast loop
