@@ -32,10 +32,10 @@ xmfn qn vcmfb vss vss sg13_lv_nmos w=10u l=1u ng=2 as=3.4p ad=1.9p ps=21.36u pd=
 * transconductance, as the units' own lag does. The cmim in series lets the gate sit near the
 * supply; a diode from the supply charges it within the supply ramp, where the long triode device
 * before it took microseconds, and leaves it floating in operation.
-xclp lp mp cap_cmim w=24u l=24u
-xcln ln mn cap_cmim w=24u l=24u
-xmlp qp mp qp vss sg13_lv_nmos w=18.8u l=1u ng=3 as=4.51p ad=4.51p ps=26.5u pd=26.5u
-xmln qn mn qn vss sg13_lv_nmos w=18.8u l=1u ng=3 as=4.51p ad=4.51p ps=26.5u pd=26.5u
+xclp lp mp cap_cmim w=23.7u l=23.7u
+xcln ln mn cap_cmim w=23.7u l=23.7u
+xmlp qp mp qp vss sg13_lv_nmos w=18.4u l=1u ng=3 as=4.42p ad=4.42p ps=26.0u pd=26.0u
+xmln qn mn qn vss sg13_lv_nmos w=18.4u l=1u ng=3 as=4.42p ad=4.42p ps=26.0u pd=26.0u
 xmmp mp mp vdd vdd sg13_lv_pmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xmmn mn mn vdd vdd sg13_lv_pmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
