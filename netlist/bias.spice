@@ -61,10 +61,11 @@ xrr rr vss vss rppd w=1e-6 l=44.6e-6
 xmc2 vbpt iref vss vss sg13_lv_nmos w=8u l=4u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u
 xmpt vbpt vbpt vdd vdd sg13_lv_pmos w=16u l=2u ng=8 as=3.64p ad=3.04p ps=23.64u pd=19.04u
 
-* fold source bias: two fingers of a source with five times its resistor
-xmc3 vbps iref vss vss sg13_lv_nmos w=4u l=4u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
-xmps vbps vbps sps vdd sg13_lv_pmos w=20u l=1u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u
-xrps vdd sps vss rppd w=1e-6 l=135e-6
+* fold source bias: eight fingers of a source with 1.25 times its resistor; 20 uA slews the four
+* sources' gates back from the supply ramp within 100 ns
+xmc3 vbps iref vss vss sg13_lv_nmos w=16u l=4u ng=8 as=3.64p ad=3.04p ps=23.64u pd=19.04u
+xmps vbps vbps sps vdd sg13_lv_pmos w=80u l=1u ng=8 as=18.2p ad=15.2p ps=103.64u pd=83.04u
+xrps vdd sps vss rppd w=1e-6 l=33.75e-6
 
 * pull-down bias: one finger of the fixed part
 xmp5 vbnb vbpt vdd vdd sg13_lv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
@@ -78,15 +79,16 @@ xmn6c vbnc vbnc kn vss sg13_lv_nmos w=10u l=1.5u as=3.4p ad=3.4p ps=20.68u pd=20
 xrna vdd kn vss rppd w=0.5e-6 l=158.8e-6
 xrnb kn vss vss rppd w=0.5e-6 l=20.1e-6
 
-* common-gate bias: a common-gate replica at a tenth of the current hangs from a supply divider that
-* six ptat fingers lift by 5 uA over its 34 kohm, so the fold nodes follow the common gates' vdsat
-* from 0.61 V cold to 0.65 V hot, whatever the pmos threshold; the replica's sink copies the
-* pull-down bias, whose weak inversion keeps it saturated on the low gate voltage
+* common-gate bias: a common-gate replica at 0.4 of the current hangs from a supply divider that
+* twelve ptat fingers lift by 5 uA over its 34 kohm, so the fold nodes follow the common gates' vdsat
+* from 0.61 V cold to 0.65 V hot, whatever the pmos threshold. The replica's 10 uA sink pulls the
+* common gates' gates down from the supply ramp within 100 ns; it copies iref, because the pull-down
+* bias takes microseconds to charge its gates, and sits at the edge of triode at the cold corners.
 xrfa vdd vfd vss rppd w=0.5e-6 l=181.1e-6
 xrfb vfd vss vss rppd w=0.5e-6 l=102.3e-6
-xmfs vfd vbpt vdd vdd sg13_lv_pmos w=12u l=2u ng=6 as=2.88p ad=2.28p ps=18.88u pd=14.28u
-xmfv vbcg vbcg vfd vdd sg13_lv_pmos w=8u l=0.3u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
-xmc4 vbcg vbnb vss vss sg13_lv_nmos w=20u l=2u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u
+xmfs vfd vbpt vdd vdd sg13_lv_pmos w=24u l=2u ng=12 as=5.16p ad=4.56p ps=33.16u pd=28.56u
+xmfv vbcg vbcg vfd vdd sg13_lv_pmos w=32u l=0.3u ng=8 as=7.28p ad=6.08p ps=43.64u pd=35.04u
+xmc4 vbcg iref vss vss sg13_lv_nmos w=8u l=4u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u
 
 * untrimmed buffer bias, 7.5 uA into one finger of a buffer source
 xmcbuf vbpb iref vss vss sg13_lv_nmos w=6u l=4u ng=3 as=1.44p ad=1.44p ps=9.44u pd=9.44u
