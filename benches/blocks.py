@@ -44,9 +44,9 @@ CROSSINGS = [
     {"name": "fs_hot", "process": "fs", "vdd": 1.14, "temp": 105},
 ]
 
-# devices meant to run in triode, switch fully or hold no current: switches, logic, the cascode-bias
-# triode replica, and the phase-lead gate capacitors with their bias resistors
-NOT_SATURATED = re.compile(r"\.(xs\w+|xi[bt]\w+|xmn6|xmm[pn]|xml[pn])$")
+# devices meant to run in triode, switch fully or hold no current: switches, logic, and the phase-lead
+# gate capacitors with their charging diodes
+NOT_SATURATED = re.compile(r"\.(xs\w+|xi[bt]\w+|xmm[pn]|xml[pn])$")
 
 
 def corners(crossings=False):
@@ -442,8 +442,8 @@ def block_currents(corner, code):
 def op_lines(jobs, tables):
     lines = ["Least margin vds - vdss of each device over 200 ns of a whole-circuit transient at the corner's",
              f"trimmed code (schematic, sequencer running, reference pair {VREF * 1e3:.1f} mV), so the signal peaks are",
-             "included. The aim is 50 mV. Switches, logic, the cascode-bias triode replica and the phase-lead",
-             "gate capacitors with their bias resistors are left out.", ""]
+             "included. The aim is 50 mV. Switches, logic and the phase-lead gate capacitors with their charging",
+             "diodes are left out.", ""]
     for (corner, code), (rows, window) in zip(jobs, tables):
         held = [(margin, path) for margin, path in rows if not NOT_SATURATED.search(path)]
         short = [row for row in held if row[0] < 0.05]

@@ -69,14 +69,14 @@ vrp rp 0 {level}
 vrn rn 0 {level}
 
 * returns, fold stages, common-mode loops
-xmrxp fxp vbr rxp 0 sg13_lv_nmos w=40u l=2u ng=8 as=9.1p ad=7.6p ps=53.64u pd=43.04u
-xmrxn fxn vbr rxn 0 sg13_lv_nmos w=40u l=2u ng=8 as=9.1p ad=7.6p ps=53.64u pd=43.04u
-xrrxp rxp 0 0 rppd w=1e-6 l=13e-6
-xrrxn rxn 0 0 rppd w=1e-6 l=13e-6
-xmryp fyp vbr ryp 0 sg13_lv_nmos w=25u l=2u ng=5 as=5.5p ad=5.5p ps=32.2u pd=32.2u
-xmryn fyn vbr ryn 0 sg13_lv_nmos w=25u l=2u ng=5 as=5.5p ad=5.5p ps=32.2u pd=32.2u
-xrryp ryp 0 0 rppd w=1e-6 l=20.8e-6
-xrryn ryn 0 0 rppd w=1e-6 l=20.8e-6
+xmrxp fxp vbr rxp 0 sg13_lv_nmos w=16u l=2u ng=8 as=3.64p ad=3.04p ps=23.64u pd=19.04u
+xmrxn fxn vbr rxn 0 sg13_lv_nmos w=16u l=2u ng=8 as=3.64p ad=3.04p ps=23.64u pd=19.04u
+xrrxp rxp 0 0 rppd w=1e-6 l=5.58e-6
+xrrxn rxn 0 0 rppd w=1e-6 l=5.58e-6
+xmryp fyp vbr ryp 0 sg13_lv_nmos w=10u l=2u ng=5 as=2.2p ad=2.2p ps=14.2u pd=14.2u
+xmryn fyn vbr ryn 0 sg13_lv_nmos w=10u l=2u ng=5 as=2.2p ad=2.2p ps=14.2u pd=14.2u
+xrryp ryp 0 0 rppd w=1e-6 l=8.92e-6
+xrryn ryn 0 0 rppd w=1e-6 l=8.92e-6
 xfx fxp fxn xp xn vcm vcm vcmx vbps vbcg vbnc vbnb vdda 0 locsine_fold
 xfy fyp fyn yp yn vcm vcm vcmy vbps vbcg vbnc vbnb vdda 0 locsine_fold
 xcx xp xn vcm vcmx vbpt vbnb vdda 0 locsine_cmfb

@@ -69,10 +69,10 @@ xgd8 vcmd vcmd fxp fxn vbp vdda 0 locsine_gm
 xgd9 vcmd vcmd fxp fxn vbp vdda 0 locsine_gm
 
 * return, fold stage and common-mode loop of node x
-xmrxp fxp vbr rxp 0 sg13_lv_nmos w=40u l=2u ng=8 as=9.1p ad=7.6p ps=53.64u pd=43.04u
-xmrxn fxn vbr rxn 0 sg13_lv_nmos w=40u l=2u ng=8 as=9.1p ad=7.6p ps=53.64u pd=43.04u
-xrrxp rxp 0 0 rppd w=1e-6 l=13e-6
-xrrxn rxn 0 0 rppd w=1e-6 l=13e-6
+xmrxp fxp vbr rxp 0 sg13_lv_nmos w=16u l=2u ng=8 as=3.64p ad=3.04p ps=23.64u pd=19.04u
+xmrxn fxn vbr rxn 0 sg13_lv_nmos w=16u l=2u ng=8 as=3.64p ad=3.04p ps=23.64u pd=19.04u
+xrrxp rxp 0 0 rppd w=1e-6 l=5.58e-6
+xrrxn rxn 0 0 rppd w=1e-6 l=5.58e-6
 xfold fxp fxn xp xn vcmd vcmd vcmx vbps vbcg vbnc vbnb vdda 0 locsine_fold
 xcmfb xp xn vcm vcmx vbpt vbnb vdda 0 locsine_cmfb
 
