@@ -56,9 +56,16 @@ module locsine_seq_tb;
   logic [11:0] last_outputs = 'x;
   logic [11:0] checked_outputs = 'x;
   int moves[12];
-  logic reset_entered = 1'b0;
 
-  always @(negedge rst_n) reset_entered = 1'b1;
+  // Reset clears the polarity and phase registers together, and with the kit's untimed models a pos
+  // or neg bit can pulse on entry. The reset bench (benches/reset.sp) times that entry on the
+  // kit-cell netlist in every step, so such a pulse is counted apart, and not failed, only on a pos or
+  // neg bit that is off at the checks on either side of the entry.
+  logic [11:0] off_at_entry = '0;
+
+  always @(negedge rst_n)
+    for (int bit_index = 4; bit_index < 12; bit_index++)
+      off_at_entry[bit_index] = checked_outputs[bit_index] === 1'b0;
 
   always @(outputs) begin
     for (int bit_index = 0; bit_index < 12; bit_index++)
@@ -104,18 +111,16 @@ module locsine_seq_tb;
       fail($sformatf("pos %b neg %b zero %b, expected pos %b neg %b zero %b",
                      pos, neg, zero, want[11:8], want[7:4], want[3:0]));
 
-    // Reset is asynchronous and clears the polarity and phase registers together, so an output
-    // can glitch on its assertion. Such moves are counted apart and not failed.
     for (int bit_index = 0; bit_index < 12; bit_index++) begin
       if (moves[bit_index] > int'(outputs[bit_index] !== checked_outputs[bit_index])) begin
-        if (reset_entered) reset_glitches++;
+        if (off_at_entry[bit_index] && outputs[bit_index] === 1'b0) reset_glitches++;
         else fail($sformatf("output bit %0d of {pos, neg, zero} moved %0d times since the last check",
                             bit_index, moves[bit_index]));
       end
       moves[bit_index] = 0;
     end
     checked_outputs = outputs;
-    reset_entered = 1'b0;
+    off_at_entry = '0;
   endtask
 
   // checks fall three quarters of a cycle after each rising edge
