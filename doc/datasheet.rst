@@ -211,7 +211,9 @@ against a limit of 5% (steps bench, 14:41 UTC).
      - -0.379
 
 The sequencer's own figures come from its Icarus bench and its flow (signoff sim of the logic bench,
-2026-12-22 15:33 UTC, and of the flow bench, 17:05 UTC).
+2026-12-22 15:33 UTC, and of the flow bench, 17:05 UTC), and from the reset bench, which runs the
+kit-cell netlist in ngspice with reset asserted in each step (signoff sim at every corner,
+2026-12-23 05:48 to 06:04 UTC).
 
 .. list-table::
    :header-rows: 1
@@ -225,6 +227,9 @@ The sequencer's own figures come from its Icarus bench and its flow (signoff sim
    * - Outputs unknown after reset
      - 0
      - 0
+   * - Largest excursion of an off switch control on reset entry (mV), tt, ss_hot, ss_cold, ff_cold
+     - at most 500
+     - 239.5, 200.6, 199.0, 225.8
    * - Setup slack, slow and fast Liberty, 5% derate (ns)
      - at least 0
      - 0.128
@@ -480,8 +485,11 @@ The tail currents of the array leave through the fold stage's return at node x.
 
 The sequencer holds a thermometer code of the level, a direction bit and a polarity bit that is
 clocked on the falling edge, so that it changes only in the middle of the zero step and the output
-gates cannot glitch. It is synthesised with Yosys to the kit's cells, and that netlist runs in every
-whole-circuit simulation.
+gates cannot glitch. Reset entry is the exception. Reset clears the polarity and the level together,
+and each pos gate (nor2b) inverts the level one stage behind the polarity, so in the negative half
+the pos control of every unit that is on rises by up to 240 mV, for about 50 ps at tt, before it settles.
+The switch stays off, because its channel sits at vrefn or above. The sequencer is synthesised with
+Yosys to the kit's cells, and that netlist runs in every whole-circuit simulation.
 
 Layout
 ~~~~~~

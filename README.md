@@ -38,11 +38,12 @@ ss_cold (1.14 V, 0 C), ff_cold (1.26 V, 0 C).
 | mismatch, 10 samples at tt (runs/mismatch.md) | | amplitude -0.04 to +0.10 dB, THD -53.95 to -55.20 dBc, codes 7 and 8 | | | | extracted core | printed |
 | model THD against transistors (dB) | at most 3 | 1.02 | 0.33 | 0.68 | 1.46 | model, extracted core | met |
 | sequencer bench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | | RTL and kit cells | met |
+| sequencer reset entry, largest excursion of an off switch control (mV) | at most 500 | 239.5 | 200.6 | 199.0 | 225.8 | kit cells in SPICE | met |
 | sequencer setup, hold slack (ns), route violations | at least 0, 0 | 0.128, 0.191, 0 | | | | routed, slow and fast Liberty | met |
 
 The model row comes from `make model` (the model bench at every corner, 2026-12-22 21:41 UTC,
 `runs/model.md`), and the sequencer rows from `signoff sim` runs of the logic and flow benches on
-2026-12-22, which the datasheet names one by one.
+2026-12-22 and of the reset bench on 2026-12-23, which the datasheet names one by one.
 
 The noise figure is an estimate from .noise with the clock stopped and the sequencer held at
 level 4, at the code of largest gain at 20 MHz; `runs/noise.md` splits it by device role. The tone
