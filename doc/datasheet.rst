@@ -487,9 +487,9 @@ The sequencer holds a thermometer code of the level, a direction bit and a polar
 clocked on the falling edge, so that it changes only in the middle of the zero step and the output
 gates cannot glitch. Reset entry is the exception. Reset clears the polarity and the level together,
 and each pos gate (nor2b) inverts the level one stage behind the polarity, so in the negative half
-the pos control of every unit that is on rises by up to 240 mV, for about 50 ps at tt, before it settles.
-The switch stays off, because its channel sits at vrefn or above. The sequencer is synthesised with
-Yosys to the kit's cells, and that netlist runs in every whole-circuit simulation.
+the pos control of every unit that is on rises by up to 240 mV, for about 50 ps at tt, before it
+settles. The switch stays off, because its channel sits at vrefn or above. The sequencer is
+synthesised with Yosys to the kit's cells, and that netlist runs in every whole-circuit simulation.
 
 Layout
 ~~~~~~
