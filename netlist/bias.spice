@@ -1,6 +1,6 @@
 * bias: 4-bit tuning mirror for every transconductor and return, ptat currents for the fold stages,
 * common-mode loops and buffer
-* iu = iin * (14 + code) / (29 - code)
+* iu = iin * (23 + code) / (25 - code)
 
 .subckt locsine_bias iref trim0 trim1 trim2 trim3 vcm vbp vbr vbps vbcg vbnc vbnb vbpt vbpb vdd vss
 
@@ -10,10 +10,11 @@ xmcopy pa iref vss vss sg13_lv_nmos w=8u l=4u ng=4 as=2.12p ad=1.52p ps=14.12u p
 xmpa pa pa vdd vdd sg13_lv_pmos w=5u l=2u as=1.7p ad=1.7p ps=10.68u pd=10.68u
 xmpin din pa vdd vdd sg13_lv_pmos w=5u l=2u as=1.7p ad=1.7p ps=10.68u pd=10.68u
 
-* fixed halves of the mirror, 14 units of 1u/4u each: N0 = 21.5 keeps each code's f0 step under 4%
-* and lets codes 2 to 13 span the corners
-xmin din din vss vss sg13_lv_nmos w=14u l=4u ng=14 as=2.96p ad=2.66p ps=21.92u pd=19.32u
-xmout vbp din vss vss sg13_lv_nmos w=14u l=4u ng=14 as=2.96p ad=2.66p ps=21.92u pd=19.32u
+* fixed parts of the mirror in 1u/4u units, 10 on the input side and 23 on the output side: the
+* current steps then grow with the code as the units' tuning exponent falls, from 0.48 to 0.33, which
+* holds every code's f0 step near 4% while codes 2 to 13 span the corners
+xmin din din vss vss sg13_lv_nmos w=10u l=4u ng=10 as=2.2p ad=1.9p ps=16.4u pd=13.8u
+xmout vbp din vss vss sg13_lv_nmos w=23u l=4u ng=23 as=4.52p ad=4.52p ps=33.04u pd=33.04u
 
 * segments of 1, 2, 4 and 8 units
 xmseg0 s0 din vss vss sg13_lv_nmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -49,11 +50,12 @@ xib3n tb3 trim3 vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u
 xit3p t3 tb3 vdd vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xit3n t3 tb3 vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
-* iu into the master tail diode, 30 cells; a unit's tail of 8 cells carries 4/15 of iu
-xmp0 vbp vbp vdd vdd sg13_lv_pmos w=58.2u l=1u ng=30 as=11.64p ad=11.06p ps=74.08u pd=69.6u
+* iu into the master tail diode, 56 fingers as wide as one side of a cell (1.94u + 3.88u); each side
+* of a unit's 8 cells carries 1/7 of iu
+xmp0 vbp vbp vdd vdd sg13_lv_pmos w=325.92u l=1u ng=56 as=63.67p ad=61.93p ps=359.44u pd=347.2u
 
 * return bias: 16 cells of tail current into one finger of a return with eight times its resistor
-xmp1 vbr vbp vdd vdd sg13_lv_pmos w=31.04u l=1u ng=16 as=6.48p ad=5.898p ps=41.6u pd=37.12u
+xmp1 vbr vbp vdd vdd sg13_lv_pmos w=101.28u l=1u ng=16 as=21.14p ad=19.24p ps=120.62u pd=107.36u
 xmn1 vbr vbr rr vss sg13_lv_nmos w=5u l=2u as=1.7p ad=1.7p ps=10.68u pd=10.68u
 xrr rr vss vss rppd w=1e-6 l=104e-6
 
