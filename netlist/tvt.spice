@@ -31,14 +31,14 @@ xsin3p in3 pos3 vrefn vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u p
 xsin3n in3 neg3 vrefp vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xsin3z in3 zero3 vcm vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
-* a unit cell is one 1.94u/1u tail finger to each source, four into the centre tap and one 0.48u/1u
-* pair finger on each side, 2.5/31 of a unit transconductor at its current density; each unit's
+* a unit cell is one 1.94u/1u tail finger to each source, two 3.88u/1u into the centre tap and one
+* 0.48u/1u pair finger on each side, 2.5/31 of a unit transconductor at its current density; each unit's
 * degeneration is 380 um of rppd over its cell count, in halves on each side of the centre tap
 
 * unit 0, 12 cells
 xmt0p sp0 vbp vdd vdd sg13_lv_pmos w=23.28u l=1u ng=12 as=5.005p ad=4.423p ps=32.32u pd=27.84u
 xmt0n sn0 vbp vdd vdd sg13_lv_pmos w=23.28u l=1u ng=12 as=5.005p ad=4.423p ps=32.32u pd=27.84u
-xmt0c st0 vbp vdd vdd sg13_lv_pmos w=93.12u l=1u ng=48 as=18.27p ad=17.69p ps=115.84u pd=111.36u
+xmt0c st0 vbp vdd vdd sg13_lv_pmos w=93.12u l=1u ng=24 as=18.86p ad=17.69p ps=110.6u pd=102.24u
 xmp0 outn ip0 sp0 sp0 sg13_lv_pmos w=5.76u l=1u ng=12 as=1.238p ad=1.094p ps=11.88u pd=10.32u
 xmn0 outp in0 sn0 sn0 sg13_lv_pmos w=5.76u l=1u ng=12 as=1.238p ad=1.094p ps=11.88u pd=10.32u
 xrs0p st0 sp0 vss rppd w=0.5e-6 l=15.83e-6
@@ -47,7 +47,7 @@ xrs0n st0 sn0 vss rppd w=0.5e-6 l=15.83e-6
 * unit 1, 10 cells
 xmt1p sp1 vbp vdd vdd sg13_lv_pmos w=19.4u l=1u ng=10 as=4.268p ad=3.686p ps=27.68u pd=23.2u
 xmt1n sn1 vbp vdd vdd sg13_lv_pmos w=19.4u l=1u ng=10 as=4.268p ad=3.686p ps=27.68u pd=23.2u
-xmt1c st1 vbp vdd vdd sg13_lv_pmos w=77.6u l=1u ng=40 as=15.33p ad=14.74p ps=97.28u pd=92.8u
+xmt1c st1 vbp vdd vdd sg13_lv_pmos w=77.6u l=1u ng=20 as=15.91p ad=14.74p ps=93.56u pd=85.2u
 xmp1 outn ip1 sp1 sp1 sg13_lv_pmos w=4.8u l=1u ng=10 as=1.056p ad=0.912p ps=10.16u pd=8.6u
 xmn1 outp in1 sn1 sn1 sg13_lv_pmos w=4.8u l=1u ng=10 as=1.056p ad=0.912p ps=10.16u pd=8.6u
 xrs1p st1 sp1 vss rppd w=0.5e-6 l=19e-6
@@ -56,7 +56,7 @@ xrs1n st1 sn1 vss rppd w=0.5e-6 l=19e-6
 * unit 2, 7 cells
 xmt2p sp2 vbp vdd vdd sg13_lv_pmos w=13.58u l=1u ng=7 as=2.871p ad=2.871p ps=18.48u pd=18.48u
 xmt2n sn2 vbp vdd vdd sg13_lv_pmos w=13.58u l=1u ng=7 as=2.871p ad=2.871p ps=18.48u pd=18.48u
-xmt2c st2 vbp vdd vdd sg13_lv_pmos w=54.32u l=1u ng=28 as=10.9p ad=10.32p ps=69.44u pd=64.96u
+xmt2c st2 vbp vdd vdd sg13_lv_pmos w=54.32u l=1u ng=14 as=11.48p ad=10.32p ps=68u pd=59.64u
 xmp2 outn ip2 sp2 sp2 sg13_lv_pmos w=3.36u l=1u ng=7 as=0.7104p ad=0.7104p ps=6.8u pd=6.8u
 xmn2 outp in2 sn2 sn2 sg13_lv_pmos w=3.36u l=1u ng=7 as=0.7104p ad=0.7104p ps=6.8u pd=6.8u
 xrs2p st2 sp2 vss rppd w=0.5e-6 l=27.14e-6
@@ -65,7 +65,7 @@ xrs2n st2 sn2 vss rppd w=0.5e-6 l=27.14e-6
 * unit 3, 2 cells
 xmt3p sp3 vbp vdd vdd sg13_lv_pmos w=3.88u l=1u ng=2 as=1.319p ad=0.7372p ps=9.12u pd=4.64u
 xmt3n sn3 vbp vdd vdd sg13_lv_pmos w=3.88u l=1u ng=2 as=1.319p ad=0.7372p ps=9.12u pd=4.64u
-xmt3c st3 vbp vdd vdd sg13_lv_pmos w=15.52u l=1u ng=8 as=3.531p ad=2.949p ps=23.04u pd=18.56u
+xmt3c st3 vbp vdd vdd sg13_lv_pmos w=15.52u l=1u ng=4 as=4.113p ad=2.949p ps=25.4u pd=17.04u
 xmp3 outn ip3 sp3 sp3 sg13_lv_pmos w=0.96u l=1u ng=2 as=0.3264p ad=0.1824p ps=3.28u pd=1.72u
 xmn3 outp in3 sn3 sn3 sg13_lv_pmos w=0.96u l=1u ng=2 as=0.3264p ad=0.1824p ps=3.28u pd=1.72u
 xrs3p st3 sp3 vss rppd w=0.5e-6 l=95e-6
