@@ -1,6 +1,7 @@
 # device sizes, as in netlist/tvt.spice
 set tail_w 1.94
 set tail_l 1
+set centre_w 3.88
 set pair_w 0.48
 set pair_l 1
 set switch_w 1
@@ -10,8 +11,9 @@ set res_per_cell 380
 set cap_side 36.5
 set unit_cells {12 10 7 2}
 
-# each unit's degeneration is drawn as straight segments in series
-set unit_segments {2 2 2 10}
+# each unit's degeneration is drawn in two halves from the centre tap, each of straight segments
+# in series
+set unit_segments {1 1 1 5}
 
 # common-centroid row: the unit of each position 1 to 15 from the centre, mirrored on both sides
 set centre_unit 2
@@ -72,6 +74,8 @@ proc pin {name layer x y} {
 # the tail's gate line stays on metal 1: the generator's metal 2 line sits too close to the pads
 set tail [magic::gencell_makecell sg13g2::sg13_lv_pmos w $tail_w l $tail_l nf 2 guard 0 \
     topc 1 botc 0 conn_gates 1 viagate 0]
+set centre [magic::gencell_makecell sg13g2::sg13_lv_pmos w $centre_w l $tail_l nf 2 guard 0 \
+    topc 1 botc 0 conn_gates 1 viagate 0]
 set pair [magic::gencell_makecell sg13g2::sg13_lv_pmos w $pair_w l $pair_l nf 1 guard 0 \
     topc 0 botc 1 viagate 0]
 set switch_up [magic::gencell_makecell sg13g2::sg13_lv_nmos w $switch_w l $switch_l nf 1 guard 0 \
@@ -99,6 +103,12 @@ set middle [expr {$last / 2.0}]
 
 set y_tap [expr {$th + 0.93}]
 set y_vbp [expr {$th + 0.22}]
+
+# centre tail above the well tie, its drain in the middle and its sources at the ends
+set ch [expr {$centre_w / 2.0}]
+set y_centre [expr {$y_tap + 0.8 + $ch}]
+set y_centre_pad [expr {$y_centre - $ch + 0.2}]
+set y_vbpc [expr {$y_centre + $ch + 0.22}]
 set y_vdd [expr {-$th - 0.8}]
 set y_outn [expr {$y_vdd - 0.7}]
 set y_pp [expr {-$th - 2.5 - $ph}]
@@ -106,7 +116,7 @@ set y_pn [expr {$y_pp - 2 * $ph - 2.45}]
 set y_gp [expr {$y_pp - $ph - $contact_reach}]
 set y_gn [expr {$y_pn - $ph - $contact_reach}]
 
-set buses {outp ip0 in0 ip1 in1 ip2 in2 ip3 in3 sp0 sn0 sp1 sn1 sp2 sn2 sp3 sn3}
+set buses {outp ip0 in0 ip1 in1 ip2 in2 ip3 in3 sp0 sn0 sp1 sn1 sp2 sn2 sp3 sn3 st0 st1 st2 st3}
 set y_bus0 [expr {$y_gn - 1.0}]
 for {set j 0} {$j < [llength $buses]} {incr j} {
     set y_bus([lindex $buses $j]) [expr {$y_bus0 - $j * $bus_pitch}]
@@ -156,6 +166,7 @@ for {set c 0} {$c < $columns} {incr c} {
     set x_dn [expr {$x_sn - 2 * $pair_pad}]
 
     place $tail $x [expr {$gate_shift}]
+    place $centre $x [expr {$y_centre + $gate_shift}]
     place $pair $x_gp [expr {$y_pp - $gate_shift}] h
     place $pair $x_gn [expr {$y_pn - $gate_shift}]
     island $x_sp -1 $y_pp [expr {$x_dp + 0.46}]
@@ -163,10 +174,14 @@ for {set c 0} {$c < $columns} {incr c} {
     gate_via $x_gp $y_gp
     gate_via $x_gn $y_gn
 
-    # tail source to the lower vdd bus
+    # tail source to the lower vdd bus, centre tail sources down to the well tie
     set y_pad [expr {-$th + 0.2}]
     vwire m2 $x $y_pad [expr {$y_vdd - 0.15}] 0.2
     via 2 $x $y_vdd
+    foreach x_source [list [expr {$x - $tail_pad}] [expr {$x + $tail_pad}]] {
+        vwire m2 $x_source $y_centre_pad [expr {$y_tap - 0.15}] 0.2
+        via 2 $x_source $y_tap
+    }
 
     if {$unit eq "dummy"} {
         # every terminal of a dummy goes to vdd
@@ -179,15 +194,26 @@ for {set c 0} {$c < $columns} {incr c} {
         hwire m2 $x_sp $x_gp [expr {$y_gp - 0.27}] 0.3
         vwire m2 $x_dn [expr {$y_pn}] [expr {$y_gn - 0.27}] 0.2
         hwire m2 [expr {$x_dn - 0.1}] $x_sn [expr {$y_gn - 0.27}] 0.3
+        vwire m2 $x $y_centre_pad [expr {$y_tap - 0.15}] 0.2
+        via 2 $x $y_tap
+        foreach side {-1 1} {
+            set x_gate [expr {$x + $side * $tail_pad / 2.0}]
+            rect m1 [expr {$x_gate - 0.15}] [expr {$y_vbpc - 0.105}] [expr {$x_gate + 0.15}] [expr {$y_vbpc + 0.105}]
+            hwire m2 [expr {$x_gate - $side * 0.37}] [expr {$x + $side * ($tail_pad + 0.1)}] $y_vbpc 0.2
+            vwire m2 [expr {$x + $side * $tail_pad}] [expr {$y_vbpc + 0.1}] $y_centre_pad 0.2
+            cut 1 $x_gate $y_vbpc
+        }
         continue
     }
 
     # tail gates to vbp, over the gate so the landing clears the pads, pair drains to outn and outp
     foreach x_gate [list [expr {$x - $tail_pad / 2.0}] [expr {$x + $tail_pad / 2.0}]] {
-        rect m1 [expr {$x_gate - 0.15}] [expr {$y_vbp - 0.105}] [expr {$x_gate + 0.15}] [expr {$y_vbp + 0.105}]
-        rect m2 [expr {$x_gate - 0.37}] [expr {$y_vbp - 0.1}] [expr {$x_gate + 0.37}] [expr {$y_vbp + 0.1}]
-        cut 1 $x_gate $y_vbp
-        cut 2 $x_gate $y_vbp
+        foreach y_gate [list $y_vbp $y_vbpc] {
+            rect m1 [expr {$x_gate - 0.15}] [expr {$y_gate - 0.105}] [expr {$x_gate + 0.15}] [expr {$y_gate + 0.105}]
+            rect m2 [expr {$x_gate - 0.37}] [expr {$y_gate - 0.1}] [expr {$x_gate + 0.37}] [expr {$y_gate + 0.1}]
+            cut 1 $x_gate $y_gate
+            cut 2 $x_gate $y_gate
+        }
     }
     vwire m2 $x_dp [expr {$y_pp}] [expr {$y_outn + 0.15}] 0.2
     via 2 $x_dp $y_outn
@@ -200,17 +226,23 @@ for {set c 0} {$c < $columns} {incr c} {
         vwire m2 $x_strap $y_top [expr {$y_bus($net) - 0.15}] 0.2
         via 2 $x_strap $y_bus($net)
     }
+
+    # centre tail drain down to its bus on metal 4, over the tail, pairs and buses
+    stack 2 4 $x $y_centre
+    vwire m4 $x $y_centre $y_bus(st$unit) 0.3
+    via 3 $x $y_bus(st$unit)
 }
 
 # tail well with its tie along the top, and the vdd and vbp buses
 set x_left [expr {-$tail_pad - 1.7}]
 set x_right [expr {$last + $tail_pad + 1.7}]
-rect nwell [expr {$x_left - 0.6}] [expr {-$th - 0.31}] [expr {$x_right + 0.6}] [expr {$y_tap + 0.5}]
+rect nwell [expr {$x_left - 0.6}] [expr {-$th - 0.31}] [expr {$x_right + 0.6}] [expr {$y_vbpc + 0.6}]
 rect nsd $x_left [expr {$y_tap - 0.2}] $x_right [expr {$y_tap + 0.2}]
 rect nsc [expr {$x_left + 0.12}] [expr {$y_tap - 0.08}] [expr {$x_right - 0.12}] [expr {$y_tap + 0.08}]
 rect m1 $x_left [expr {$y_tap - 0.15}] $x_right [expr {$y_tap + 0.15}]
 hwire m3 $x_left $x_right $y_tap 0.4
 hwire m3 $x_left $x_right $y_vbp 0.29
+hwire m3 $x_left $x_right $y_vbpc 0.29
 hwire m3 $x_left $x_right $y_vdd 0.3
 hwire m3 $x_left $x_right $y_outn 0.3
 for {set c 0} {$c <= $columns} {incr c} {
@@ -220,6 +252,10 @@ foreach x [list [expr {-$pitch / 2.0}] [expr {$last + $pitch / 2.0}]] {
     vwire m2 $x $y_vdd $y_tap 0.3
     via 2 $x $y_vdd
 }
+set x_join [expr {$last + 2.0}]
+vwire m2 $x_join $y_vbp $y_vbpc 0.3
+via 2 $x_join $y_vbp
+via 2 $x_join $y_vbpc
 
 # degeneration: straight segments, dummies at both ends, stubs up to the source buses
 set res_x0 [expr {$middle - 9 * $pitch / 2.0}]
@@ -227,9 +263,11 @@ set order {dummy 3 3 3 3 3 0 1 2 2 1 0 3 3 3 3 3 dummy}
 set y_head [expr {$y_bus_end - 1.2}]
 foreach unit {0 1 2 3} {
     set count [lindex $unit_segments $unit]
-    set hundredths [expr {round(100.0 * $res_per_cell / [lindex $unit_cells $unit])}]
-    for {set n 0} {$n < $count} {incr n} {
-        lappend segments($unit) [expr {($hundredths / $count + ($n < $hundredths % $count)) / 100.0}]
+    set hundredths [expr {round(50.0 * $res_per_cell / [lindex $unit_cells $unit])}]
+    foreach half {p n} {
+        for {set n 0} {$n < $count} {incr n} {
+            lappend segments($unit) [expr {($hundredths / $count + ($n < $hundredths % $count)) / 100.0}]
+        }
     }
 }
 set segments(dummy) [list [lindex $segments(3) 0] [lindex $segments(3) 0]]
@@ -247,7 +285,7 @@ for {set i 0} {$i < [llength $order]} {incr i} {
 }
 
 # series chains: a unit's segments alternate ends; units 1, 0 and both halves of 3 cross below
-# the bank on tracks nested from the inside out
+# the bank on tracks nested from the inside out, and each chain's midpoint is its centre tap
 proc link_heads {a b y} {
     hwire m2 $::x_res($a) $::x_res($b) $y 0.3
 }
@@ -261,8 +299,10 @@ foreach {a b} {7 10 6 11 5 12} {
         vwire m2 $x_res($i) $y_tail($i) [expr {$y_track - 0.15}] 0.2
     }
     hwire m2 $x_res($a) $x_res($b) $y_track 0.3
+    set y_link($a) $y_track
     set y_track [expr {$y_track - $bus_pitch}]
 }
+set y_link(8) $y_tail(8)
 link_heads 8 9 $y_tail(8)
 foreach {a b} {1 2 3 4 13 14 15 16} {
     link_heads $a $b $y_tail($a)
@@ -278,6 +318,15 @@ rise 7 sp1
 rise 10 sn1
 rise 8 sp2
 rise 9 sn2
+
+# centre taps up to the st buses on metal 4, each at its own place along its link
+set x_bank_centre [expr {($x_res(8) + $x_res(9)) / 2.0}]
+foreach {unit a offset} {2 8 -0.7 1 7 -2.7 0 6 2.7 3 5 0} {
+    set x_tap [expr {$x_bank_centre + $offset}]
+    stack 2 4 $x_tap $y_link($a)
+    vwire m4 $x_tap $y_link($a) $y_bus(st$unit) 0.3
+    via 3 $x_tap $y_bus(st$unit)
+}
 
 # substrate tie along the bottom of the bank, dummies tied to it
 set y_ptap [expr {$y_track - 0.8}]
