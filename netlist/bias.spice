@@ -50,12 +50,15 @@ xib3n tb3 trim3 vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u
 xit3p t3 tb3 vdd vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xit3n t3 tb3 vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
-* iu into the master tail diode, 56 fingers as wide as one side of a cell (1.94u + 3.88u); each side
-* of a unit's 8 cells carries 1/7 of iu
-xmp0 vbp vbp vdd vdd sg13_lv_pmos w=325.92u l=1u ng=56 as=63.67p ad=61.93p ps=359.44u pd=347.2u
+* iu into the master tail diode, 52 copies of one side of a cell (a 1.94u split finger and a 3.88u
+* centre finger, as the cell draws them); each side of a unit's 8 cells carries 2/13 of iu
+xmp0 vbp vbp vdd vdd sg13_lv_pmos w=100.88u l=1u ng=52 as=19.75p ad=19.17p ps=125.12u pd=120.64u
+xmp0c vbp vbp vdd vdd sg13_lv_pmos w=201.76u l=1u ng=52 as=39.5p ad=38.33p ps=229.88u pd=221.52u
 
-* return bias: 16 cells of tail current into one finger of a return with eight times its resistor
-xmp1 vbr vbp vdd vdd sg13_lv_pmos w=101.28u l=1u ng=16 as=21.14p ad=19.24p ps=120.62u pd=107.36u
+* return bias: 16 cells of tail current, split and centre fingers, into one finger of a return with
+* eight times its resistor
+xmp1 vbr vbp vdd vdd sg13_lv_pmos w=31.04u l=1u ng=16 as=6.48p ad=5.898p ps=41.6u pd=37.12u
+xmp1c vbr vbp vdd vdd sg13_lv_pmos w=62.08u l=1u ng=16 as=12.96p ad=11.79p ps=76.52u pd=68.16u
 xmn1 vbr vbr rr vss sg13_lv_nmos w=5u l=2u as=1.7p ad=1.7p ps=10.68u pd=10.68u
 xrr rr vss vss rppd w=1e-6 l=104e-6
 
