@@ -265,7 +265,7 @@ von outn 0 0.63
 dc vin {low} {high} 0.002
 wrdata gm.txt i(vop)-i(von)
 op
-let tail = -@n.xgm.xmtp.nsg13_lv_pmos[ids]
+let tail = -@n.xgm.xmp.nsg13_lv_pmos[ids]
 print tail
 .endc
 .end
@@ -294,9 +294,9 @@ def gm_lines(places, sweeps):
             for code in sorted({max(sweeps[corner["name"]][1]["code"] + step, 0) for step in (-1, 0, 1)} & set(range(16)))]
     points = dict(zip([(corner["name"], code) for corner, code in jobs], pool_map(gm_point, jobs)))
     lines = ["One unit transconductor (8 cells) with the bias block, outputs held at 0.63 V, schematic. Gu is",
-             "the current into one output per volt of differential input; alpha = d ln Gu / d ln I between",
-             "neighbouring codes; HD3 at 112 mV peak differential input.", "",
-             "| corner | trimmed code | tail (uA) | Gu (uS) | alpha | HD3 (dB) |", "|---|---|---|---|---|---|"]
+             "the current into one output per volt of differential input; the side current is one pair device's at",
+             "balance; alpha = d ln Gu / d ln I between neighbouring codes; HD3 at 112 mV peak differential input.", "",
+             "| corner | trimmed code | side current (uA) | Gu (uS) | alpha | HD3 (dB) |", "|---|---|---|---|---|---|"]
     for corner in places:
         code = sweeps[corner["name"]][1]["code"]
         unit, tail, hd3 = points[(corner["name"], code)]
