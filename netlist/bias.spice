@@ -85,13 +85,14 @@ xrna vdd kn vss rppd w=0.5e-6 l=158.8e-6
 xrnb kn vss vss rppd w=0.5e-6 l=20.1e-6
 
 * common-gate bias: a common-gate replica at 0.4 of the current hangs from a supply divider that
-* twelve ptat fingers lift by 5 uA over its 34 kohm, so the fold nodes follow the common gates' vdsat
-* from 0.61 V cold to 0.65 V hot, whatever the pmos threshold. The replica's 10 uA sink pulls the
-* common gates' gates down from the supply ramp within 100 ns; it copies iref, because the pull-down
-* bias takes microseconds to charge its gates, and sits at the edge of triode at the cold corners.
+* nine ptat fingers lift by 1.25 uA over its 36 kohm, so the fold nodes sit near 0.6 V at every corner,
+* whatever the pmos threshold. Between the common gates' vdsat and the pairs' drains there is about
+* 70 mV to share at fast pmos and 105 C, so the fold node sits low enough for the pairs to keep it.
+* The replica's 10 uA sink pulls the common gates' gates down from the supply ramp within 100 ns; it
+* copies iref, because the pull-down bias takes microseconds to charge its gates.
 xrfa vdd vfd vss rppd w=0.5e-6 l=181.1e-6
-xrfb vfd vss vss rppd w=0.5e-6 l=102.3e-6
-xmfs vfd vbpt vdd vdd sg13_lv_pmos w=24u l=2u ng=12 as=5.16p ad=4.56p ps=33.16u pd=28.56u
+xrfb vfd vss vss rppd w=0.5e-6 l=117e-6
+xmfs vfd vbpt vdd vdd sg13_lv_pmos w=18u l=2u ng=9 as=3.72p ad=3.72p ps=23.72u pd=23.72u
 xmfv vbcg vbcg vfd vdd sg13_lv_pmos w=32u l=0.3u ng=8 as=7.28p ad=6.08p ps=43.64u pd=35.04u
 xmc4 vbcg iref vss vss sg13_lv_nmos w=8u l=4u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u
 

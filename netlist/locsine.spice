@@ -59,12 +59,12 @@ xfy fyp fyn yp yn xp xn vcmy vbps vbcg vbnc vbnb vdda vss locsine_fold
 xcx xp xn vcm vcmx vbpt vbnb vdda vss locsine_cmfb
 xcy yp yn vcm vcmy vbpt vbnb vdda vss locsine_cmfb
 
-* integrating capacitors, 1.5 pF, each with a 65 ohm series resistor: its lead grows with the
+* integrating capacitors, 1.5 pF, each with a 73 ohm series resistor: its lead grows with the
 * passives, where the gate-capacitance lead of the fold stages shrinks
-xrxp xp cxp vss rppd w=8e-6 l=2e-6
-xrxn xn cxn vss rppd w=8e-6 l=2e-6
-xryp yp cyp vss rppd w=8e-6 l=2e-6
-xryn yn cyn vss rppd w=8e-6 l=2e-6
+xrxp xp cxp vss rppd w=8e-6 l=2.25e-6
+xrxn xn cxn vss rppd w=8e-6 l=2.25e-6
+xryp yp cyp vss rppd w=8e-6 l=2.25e-6
+xryn yn cyn vss rppd w=8e-6 l=2.25e-6
 xcxp cxp vss cap_cmim w=31.6u l=31.6u
 xcxn cxn vss cap_cmim w=31.6u l=31.6u
 xcyp cyp vss cap_cmim w=31.6u l=31.6u

@@ -1,6 +1,6 @@
 # noise
 
-Made by `make noise` (`python3 benches/noise_roles.py`) on 2026-12-22 14:27 UTC, which runs
+Made by `make noise` (`python3 benches/noise_roles.py`) on 2026-12-23 06:26 UTC, which runs
 `signoff sim signoff/locsine.toml noise --corner CORNER --schematic` at each corner.
 
 Integrated differential output noise from 10 kHz to 200 MHz, an estimate from .noise of the
@@ -10,38 +10,38 @@ noise terms (channel, flicker, gate and series resistances of the MOS; body and 
 resistors), added in power; the share is of the total noise power. Roles are read from the instance
 paths, and a device that fits none is counted under other.
 
-| role | tt (code 7) uVrms | share (%) | ss_hot (code 11) uVrms | share (%) | ss_cold (code 11) uVrms | share (%) | ff_cold (code 3) uVrms | share (%) |
+| role | tt (code 8) uVrms | share (%) | ss_hot (code 13) uVrms | share (%) | ss_cold (code 11) uVrms | share (%) | ff_cold (code 5) uVrms | share (%) |
 |---|---:|---:|---:|---:|---:|---:|---:|---:|
-| unit pairs | 191.2 | 22.3 | 202.1 | 21.5 | 168.5 | 21.2 | 193.7 | 22.7 |
-| unit tails | 101.5 | 6.3 | 136.7 | 9.8 | 114.5 | 9.8 | 79.0 | 3.8 |
-| unit degeneration | 102.3 | 6.4 | 119.0 | 7.4 | 100.8 | 7.6 | 91.9 | 5.1 |
-| returns | 140.9 | 12.1 | 144.1 | 10.9 | 123.5 | 11.4 | 146.1 | 12.9 |
-| fold sources | 119.5 | 8.7 | 119.9 | 7.5 | 101.2 | 7.6 | 128.4 | 10.0 |
-| fold common gates | 16.3 | 0.2 | 18.4 | 0.2 | 14.5 | 0.2 | 16.3 | 0.2 |
-| fold cascodes | 32.9 | 0.7 | 36.9 | 0.7 | 28.4 | 0.6 | 32.8 | 0.7 |
-| fold pull-downs | 226.6 | 31.4 | 233.4 | 28.6 | 194.0 | 28.1 | 237.9 | 34.2 |
-| phase lead | 21.0 | 0.3 | 18.3 | 0.2 | 18.3 | 0.2 | 23.7 | 0.3 |
-| CMFB | 4.9 | 0.0 | 5.1 | 0.0 | 4.2 | 0.0 | 5.2 | 0.0 |
-| bias | 0.8 | 0.0 | 1.5 | 0.0 | 1.0 | 0.0 | 1.1 | 0.0 |
-| input transconductor pairs | 78.3 | 3.7 | 82.8 | 3.6 | 69.0 | 3.6 | 79.1 | 3.8 |
-| input transconductor tails | 47.0 | 1.4 | 61.4 | 2.0 | 51.7 | 2.0 | 39.3 | 0.9 |
-| input transconductor degeneration | 45.4 | 1.3 | 52.8 | 1.5 | 44.6 | 1.5 | 40.5 | 1.0 |
-| input transconductor switches | 21.3 | 0.3 | 31.0 | 0.5 | 28.6 | 0.6 | 16.0 | 0.2 |
+| unit pairs | 194.0 | 22.3 | 208.4 | 21.6 | 173.4 | 21.5 | 199.7 | 22.7 |
+| unit tails | 71.8 | 3.1 | 106.9 | 5.7 | 79.0 | 4.5 | 61.3 | 2.1 |
+| unit degeneration | 107.2 | 6.8 | 131.0 | 8.5 | 105.4 | 8.0 | 100.8 | 5.8 |
+| returns | 162.9 | 15.7 | 173.9 | 15.1 | 150.1 | 16.1 | 165.9 | 15.7 |
+| fold sources | 124.7 | 9.2 | 126.3 | 7.9 | 108.6 | 8.4 | 132.2 | 9.9 |
+| fold common gates | 17.2 | 0.2 | 22.0 | 0.2 | 14.6 | 0.2 | 20.8 | 0.2 |
+| fold cascodes | 34.0 | 0.7 | 38.9 | 0.8 | 29.3 | 0.6 | 34.4 | 0.7 |
+| fold pull-downs | 229.3 | 31.2 | 237.4 | 28.1 | 201.0 | 28.9 | 241.4 | 33.2 |
+| phase lead | 9.4 | 0.1 | 9.8 | 0.0 | 8.1 | 0.0 | 9.9 | 0.1 |
+| CMFB | 5.2 | 0.0 | 5.5 | 0.0 | 4.4 | 0.0 | 7.0 | 0.0 |
+| bias | 2.3 | 0.0 | 3.5 | 0.0 | 1.6 | 0.0 | 7.6 | 0.0 |
+| input transconductor pairs | 79.5 | 3.7 | 85.0 | 3.6 | 71.0 | 3.6 | 81.3 | 3.8 |
+| input transconductor tails | 34.8 | 0.7 | 48.1 | 1.2 | 36.8 | 1.0 | 32.6 | 0.6 |
+| input transconductor degeneration | 47.7 | 1.3 | 57.9 | 1.7 | 46.6 | 1.6 | 44.5 | 1.1 |
+| input transconductor switches | 22.0 | 0.3 | 32.9 | 0.5 | 29.6 | 0.6 | 16.9 | 0.2 |
 | input transconductor decoupling | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 |
-| integrator series resistors | 31.2 | 0.6 | 37.3 | 0.7 | 31.6 | 0.7 | 27.5 | 0.5 |
+| integrator series resistors | 22.6 | 0.3 | 27.5 | 0.4 | 23.0 | 0.4 | 20.0 | 0.2 |
 | integrating capacitors | 0.6 | 0.0 | 0.7 | 0.0 | 0.6 | 0.0 | 0.6 | 0.0 |
-| buffer | 84.2 | 4.3 | 95.2 | 4.8 | 80.1 | 4.8 | 79.8 | 3.8 |
+| buffer | 84.1 | 4.2 | 95.1 | 4.5 | 80.0 | 4.6 | 79.7 | 3.6 |
 | sequencer | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 |
-| reference source resistors | 11.3 | 0.1 | 12.6 | 0.1 | 10.7 | 0.1 | 10.7 | 0.1 |
-| other bench source resistors | 0.1 | 0.0 | 0.1 | 0.0 | 0.0 | 0.0 | 0.1 | 0.0 |
-| sum of the roles | 404.5 | 100.0 | 436.3 | 100.0 | 365.9 | 100.0 | 406.8 | 100.0 |
-| onoise_total | 404.5 | 100.0 | 436.3 | 100.0 | 365.9 | 100.0 | 406.8 | 100.0 |
+| reference source resistors | 11.7 | 0.1 | 13.4 | 0.1 | 11.1 | 0.1 | 11.2 | 0.1 |
+| other bench source resistors | 0.2 | 0.0 | 0.2 | 0.0 | 0.1 | 0.0 | 0.6 | 0.0 |
+| sum of the roles | 410.5 | 100.0 | 448.0 | 100.0 | 373.9 | 100.0 | 419.2 | 100.0 |
+| onoise_total | 410.5 | 100.0 | 448.0 | 100.0 | 373.9 | 100.0 | 419.2 | 100.0 |
 
 | corner | code | noise_uvrms (bench) | roles against onoise_total (%) | 1/f share of the power (%) |
 |---|---|---:|---:|---:|
-| tt | 7 | 404.5 | -0.000 | 1.4 |
-| ss_hot | 11 | 436.3 | +0.000 | 1.7 |
-| ss_cold | 11 | 365.9 | -0.000 | 1.6 |
-| ff_cold | 3 | 406.8 | +0.000 | 1.1 |
+| tt | 8 | 410.5 | +0.000 | 1.5 |
+| ss_hot | 13 | 448.0 | +0.000 | 1.8 |
+| ss_cold | 11 | 373.9 | +0.000 | 1.6 |
+| ff_cold | 5 | 419.2 | +0.000 | 1.2 |
 
 Devices that fit no role: none.
