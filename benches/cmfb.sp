@@ -1,8 +1,12 @@
-locsine common-mode loops: loop gain of each, broken at its cmfb output, at every code the trim can choose
+locsine common-mode loops: loop gain of each, broken at its cmfb output, at every code the trim can choose, with the pull-down current offset either way
 
 .param code=8 held=4
 .include reference.inc
 .param ax=0 bx=0 ay=0 by=0
+
+* three sigma of the current that each controlled share absorbs, over 30 mismatch samples
+* (sigma 0.85 uA at ss_hot code 14, node x); sink is the bench's own pull of it at every pull-down node
+.param offset=2.55u side=0 sink={side*offset}
 
 .include ../build/locsine_loops.inc
 
@@ -37,49 +41,79 @@ ibrkx 0 vcmx dc 0 ac {bx}
 vbrky vcmy cmy dc 0 ac {ay}
 ibrky 0 vcmy dc 0 ac {by}
 
+* offset current at the four pull-down nodes
+isxp xdut.xfx.qp 0 dc {sink}
+isxn xdut.xfx.qn 0 dc {sink}
+isyp xdut.xfy.qp 0 dc {sink}
+isyn xdut.xfy.qn 0 dc {sink}
+rsxp xdut.xfx.qp 0 100meg
+rsxn xdut.xfx.qn 0 100meg
+rsyp xdut.xfy.qp 0 100meg
+rsyn xdut.xfy.qn 0 100meg
+
 .control
-let pmx = 360
-let pmy = 360
-foreach c 1 2 3 4 5 6 7 8 9 10 11 12 13 14
-  alterparam code=$c
-  alterparam ax=1
-  reset
-  ac dec 40 100k 2g
-  set pvx = $curplot
-  let tv = -v(cmx)/v(vcmx)
-  alterparam ax=0
-  alterparam bx=1
-  reset
-  ac dec 40 100k 2g
-  set pix = $curplot
-  let ti = i(vbrkx)/(1-i(vbrkx))
-  alterparam bx=0
-  alterparam ay=1
-  reset
-  ac dec 40 100k 2g
-  set pvy = $curplot
-  let tv = -v(cmy)/v(vcmy)
-  alterparam ay=0
-  alterparam by=1
-  reset
-  ac dec 40 100k 2g
-  let ti = i(vbrky)/(1-i(vbrky))
-  let ty = ({$pvy}.tv*ti-1)/({$pvy}.tv+ti+2)
-  let tx = ({$pvx}.tv*{$pix}.ti-1)/({$pvx}.tv+{$pix}.ti+2)
-  alterparam by=0
-  let magx = abs(tx)
-  let phx = 180/pi*cph(tx)
-  let magy = abs(ty)
-  let phy = 180/pi*cph(ty)
-  meas ac fcx when magx=1 fall=1
-  meas ac phcx find phx when magx=1 fall=1
-  meas ac fcy when magy=1 fall=1
-  meas ac phcy find phy when magy=1 fall=1
-  let pmx = min(pmx, 180+phcx)
-  let pmy = min(pmy, 180+phcy)
+* each code's crossing is measured from vectors destroyed beforehand, so a loop gain that never
+* reaches unity stops the run with an error instead of reporting the code before it
+foreach side 0 1 -1
+  alterparam side=$side
+  foreach c 1 2 3 4 5 6 7 8 9 10 11 12 13 14
+    alterparam code=$c
+    reset
+    op
+    let cmxmv = 1000*((v(xp)+v(xn))/2-v(vcmd))
+    let cmymv = 1000*((v(yp)+v(yn))/2-v(vcmd))
+    echo "code $c, sink $side sigma: x $&cmxmv mV, y $&cmymv mV"
+    echo "cm_x_mv = $&cmxmv"
+    echo "cm_y_mv = $&cmymv"
+    if abs(cmxmv) > 15
+      echo "Error: x common mode $&cmxmv mV from vcm at code $c with sink $side sigma"
+    end
+    if abs(cmymv) > 15
+      echo "Error: y common mode $&cmymv mV from vcm at code $c with sink $side sigma"
+    end
+
+    alterparam ax=1
+    reset
+    ac dec 20 100 2g
+    set pvx = $curplot
+    let tv = -v(cmx)/v(vcmx)
+    alterparam ax=0
+    alterparam bx=1
+    reset
+    ac dec 20 100 2g
+    set pix = $curplot
+    let ti = i(vbrkx)/(1-i(vbrkx))
+    alterparam bx=0
+    alterparam ay=1
+    reset
+    ac dec 20 100 2g
+    set pvy = $curplot
+    let tv = -v(cmy)/v(vcmy)
+    alterparam ay=0
+    alterparam by=1
+    reset
+    ac dec 20 100 2g
+    let ti = i(vbrky)/(1-i(vbrky))
+    let ty = ({$pvy}.tv*ti-1)/({$pvy}.tv+ti+2)
+    let tx = ({$pvx}.tv*{$pix}.ti-1)/({$pvx}.tv+{$pix}.ti+2)
+    alterparam by=0
+    let magx = abs(tx)
+    let phx = 180/pi*cph(tx)
+    let magy = abs(ty)
+    let phy = 180/pi*cph(ty)
+    unlet fcx phcx fcy phcy pmx pmy
+    meas ac fcx when magx=1 fall=1
+    meas ac phcx find phx when magx=1 fall=1
+    meas ac fcy when magy=1 fall=1
+    meas ac phcy find phy when magy=1 fall=1
+    let pmx = 180+phcx
+    let pmy = 180+phcy
+    echo "code $c, sink $side sigma: x $&pmx deg at $&fcx Hz, y $&pmy deg at $&fcy Hz"
+    echo "pm_deg = $&pmx"
+    echo "pm_deg = $&pmy"
+    destroy all
+  end
 end
-echo "pm_deg = $&pmx"
-echo "pm_deg = $&pmy"
 .endc
 
 .end

@@ -1,5 +1,6 @@
 * continuous-time common-mode feedback: differential-difference pairs, no resistive sensing
-* vcmfb drives the controlled fifth of the fold pull-downs, twice the diode here
+* vcmfb drives the controlled share of the fold pull-downs, twice the diode here; a slow second pair
+* integrates the remaining error, so the common mode no longer moves with the current that share absorbs
 
 .subckt locsine_cmfb op on vcm vcmfb vbpt vbnb vdd vss
 
@@ -13,13 +14,30 @@ xmra vcmfb vcm ta ta sg13_lv_pmos w=8u l=0.5u ng=2 as=2.72p ad=1.52p ps=17.36u p
 xmpb na on tb tb sg13_lv_pmos w=8u l=0.5u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
 xmrb vcmfb vcm tb tb sg13_lv_pmos w=8u l=0.5u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
 
-* 7.5 of the 10 uA balance current bypasses the diode, which raises the loop's gain fourfold
-* without a larger controlled device
-xms vcmfb vbnb vss vss sg13_lv_nmos w=60u l=2u ng=6 as=14.4p ad=11.4p ps=82.88u pd=62.28u
+* part of the balance current bypasses the diode, which raises the loop's gain without a larger
+* controlled device; the integrator's source adds to the diode what the bypass takes beyond it
+xms vcmfb vbnb vss vss sg13_lv_nmos w=80u l=2u ng=8 as=18.2p ad=15.2p ps=103.64u pd=83.04u
 xmsa na vbnb vss vss sg13_lv_nmos w=60u l=2u ng=6 as=14.4p ad=11.4p ps=82.88u pd=62.28u
 
 * replica of one finger of the controlled pull-down on the output, dummy on the other side
 xmd vcmfb vcmfb vss vss sg13_lv_nmos w=5u l=1u as=1.7p ad=1.7p ps=10.68u pd=10.68u
 xma na na vss vss sg13_lv_nmos w=5u l=1u as=1.7p ad=1.7p ps=10.68u pd=10.68u
+
+* integrator: a small pair of the same kind into a mirror, its output held by a capacitor
+xmia ia vbpt vdd vdd sg13_lv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmib ib vbpt vdd vdd sg13_lv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmpia mi op ia ia sg13_lv_pmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmria si vcm ia ia sg13_lv_pmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmpib mi on ib ib sg13_lv_pmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmrib si vcm ib ib sg13_lv_pmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmmi mi mi vss vss sg13_lv_nmos w=2u l=8u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmni si mi vss vss sg13_lv_nmos w=2u l=8u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xcsi si vss cap_cmim w=24u l=24u
+
+* integrator output: two fingers of the mirror, so that si sits near mi, into a pmos mirror onto
+* vcmfb; long and strongly inverted for a small transconductance
+xmio pi si vss vss sg13_lv_nmos w=4u l=8u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
+xmpi pi pi vdd vdd sg13_lv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmpo vcmfb pi vdd vdd sg13_lv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 .ends locsine_cmfb
