@@ -84,8 +84,8 @@ xmfv vss vcm vf vf sg13_lv_pmos w=8u l=1u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.
 xrfa vf vbcg vss rppd w=0.5e-6 l=269e-6
 xrfb vbcg vss vss rppd w=0.5e-6 l=38e-6
 
-* untrimmed buffer bias, 7.5 uA into one finger of a buffer source
-xmcbuf vbpb iref vss vss sg13_lv_nmos w=6u l=4u ng=3 as=1.44p ad=1.44p ps=9.44u pd=9.44u
+* untrimmed buffer bias, 5 uA into one finger of a buffer source
+xmcbuf vbpb iref vss vss sg13_lv_nmos w=4u l=4u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
 xmpbuf vbpb vbpb vdd vdd sg13_lv_pmos w=10u l=0.5u as=3.4p ad=3.4p ps=20.68u pd=20.68u
 
 .ends locsine_bias

@@ -1,9 +1,10 @@
 * output buffer: pmos source followers, wells tied to their sources
-* 120 uA each from the untrimmed bias, 1 pF across the outputs
+* 80 uA each from the untrimmed bias, 1 pF across the outputs
 
 .subckt locsine_buffer inp inn outp outn vbpb vdd vss
 
-* current sources, 16 fingers of the 7.5 uA diode in the bias; wide for headroom at the slow corners
+* current sources, 16 fingers of the 5 uA diode in the bias; a low current density keeps them
+* saturated at the 1.14 V corners
 xmsp outp vbpb vdd vdd sg13_lv_pmos w=160u l=0.5u ng=16 as=33.4p ad=30.4p ps=186.7u pd=166.1u
 xmsn outn vbpb vdd vdd sg13_lv_pmos w=160u l=0.5u ng=16 as=33.4p ad=30.4p ps=186.7u pd=166.1u
 
