@@ -8,8 +8,8 @@
 xmsp outp vbpb vdd vdd sg13_lv_pmos w=160u l=0.5u ng=16 as=33.4p ad=30.4p ps=186.7u pd=166.1u
 xmsn outn vbpb vdd vdd sg13_lv_pmos w=160u l=0.5u ng=16 as=33.4p ad=30.4p ps=186.7u pd=166.1u
 
-* followers, wide for a small vsg under the sources
-xmfp vss inp outp outp sg13_lv_pmos w=60u l=0.2u ng=12 as=12.9p ad=11.4p ps=75.16u pd=64.56u
-xmfn vss inn outn outn sg13_lv_pmos w=60u l=0.2u ng=12 as=12.9p ad=11.4p ps=75.16u pd=64.56u
+* followers, wide for a small vsg under the sources and a low noise
+xmfp vss inp outp outp sg13_lv_pmos w=90u l=0.2u ng=18 as=18.6p ad=17.1p ps=107.44u pd=96.84u
+xmfn vss inn outn outn sg13_lv_pmos w=90u l=0.2u ng=18 as=18.6p ad=17.1p ps=107.44u pd=96.84u
 
 .ends locsine_buffer
