@@ -8,11 +8,12 @@
 xmta ta vbpt vdd vdd sg13_lv_pmos w=16u l=2u ng=8 as=3.64p ad=3.04p ps=23.64u pd=19.04u
 xmtb tb vbpt vdd vdd sg13_lv_pmos w=16u l=2u ng=8 as=3.64p ad=3.04p ps=23.64u pd=19.04u
 
-* op and on each against vcm, weak inversion; wells tied to sources
-xmpa na op ta ta sg13_lv_pmos w=8u l=0.5u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
-xmra vcmfb vcm ta ta sg13_lv_pmos w=8u l=0.5u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
-xmpb na on tb tb sg13_lv_pmos w=8u l=0.5u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
-xmrb vcmfb vcm tb tb sg13_lv_pmos w=8u l=0.5u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
+* op and on each against vcm, weak inversion, wide so that the tails keep their margin at ss_hot;
+* wells tied to sources
+xmpa na op ta ta sg13_lv_pmos w=16u l=0.5u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u
+xmra vcmfb vcm ta ta sg13_lv_pmos w=16u l=0.5u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u
+xmpb na on tb tb sg13_lv_pmos w=16u l=0.5u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u
+xmrb vcmfb vcm tb tb sg13_lv_pmos w=16u l=0.5u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u
 
 * part of the balance current bypasses the diode, which raises the loop's gain without a larger
 * controlled device; the integrator's source adds to the diode what the bypass takes beyond it
