@@ -108,6 +108,12 @@ foreach side 0 1 -1
     meas ac phcy find phy when magy=1 fall=1
     let pmx = 180+phcx
     let pmy = 180+phcy
+    if pmx > 180
+      echo "Error: x loop phase unwrapped above zero at code $c with sink $side sigma"
+    end
+    if pmy > 180
+      echo "Error: y loop phase unwrapped above zero at code $c with sink $side sigma"
+    end
     echo "code $c, sink $side sigma: x $&pmx deg at $&fcx Hz, y $&pmy deg at $&fcy Hz"
     echo "pm_deg = $&pmx"
     echo "pm_deg = $&pmy"
