@@ -18,9 +18,9 @@ xmrb vcmfb vcm tb tb sg13_lv_pmos w=16u l=0.5u ng=4 as=4.24p ad=3.04p ps=26.12u 
 * part of the balance current bypasses the diode, which raises the loop's gain without a larger
 * controlled device; the integrator's source adds to the diode what the bypass takes beyond it
 xms vcmfb vbnb vss vss sg13_lv_nmos w=80u l=2u ng=8 as=18.2p ad=15.2p ps=103.64u pd=83.04u
-xmsa na vbnb vss vss sg13_lv_nmos w=60u l=2u ng=6 as=14.4p ad=11.4p ps=82.88u pd=62.28u
 
-* replica of one finger of the controlled pull-down on the output, dummy on the other side
+* replica of one finger of the controlled pull-down on the output; the other side's diode takes its
+* whole current, so that it stays saturated at the fast, hot crossing
 xmd vcmfb vcmfb vss vss sg13_lv_nmos w=5u l=1u as=1.7p ad=1.7p ps=10.68u pd=10.68u
 xma na na vss vss sg13_lv_nmos w=5u l=1u as=1.7p ad=1.7p ps=10.68u pd=10.68u
 
