@@ -41,7 +41,7 @@ ibrkx 0 vcmx dc 0 ac {bx}
 vbrky vcmy cmy dc 0 ac {ay}
 ibrky 0 vcmy dc 0 ac {by}
 
-* offset current at the four pull-down nodes
+* offset current at the four pull-down nodes, which must keep these names in the fold
 isxp xdut.xfx.qp 0 dc {sink}
 isxn xdut.xfx.qn 0 dc {sink}
 isyp xdut.xfy.qp 0 dc {sink}
@@ -70,6 +70,11 @@ foreach side 0 1 -1
     end
     if abs(cmymv) > 15
       echo "Error: y common mode $&cmymv mV from vcm at code $c with sink $side sigma"
+    end
+    foreach node xfx.qp xfx.qn xfy.qp xfy.qn
+      if (v(xdut.$node) < 0.05) | (v(xdut.$node) > 0.6)
+        echo "Error: pull-down node $node is not where the fold puts it; the offset may hang on a net of its own"
+      end
     end
 
     alterparam ax=1
