@@ -96,8 +96,8 @@ xmfs vfd vbpt vdd vdd sg13_lv_pmos w=18u l=2u ng=9 as=3.72p ad=3.72p ps=23.72u p
 xmfv vbcg vbcg vfd vdd sg13_lv_pmos w=32u l=0.3u ng=8 as=7.28p ad=6.08p ps=43.64u pd=35.04u
 xmc4 vbcg iref vss vss sg13_lv_nmos w=8u l=4u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u
 
-* untrimmed buffer bias, 7.5 uA into one finger of a buffer source
-xmcbuf vbpb iref vss vss sg13_lv_nmos w=6u l=4u ng=3 as=1.44p ad=1.44p ps=9.44u pd=9.44u
+* untrimmed buffer bias, 5 uA into one finger of a buffer source
+xmcbuf vbpb iref vss vss sg13_lv_nmos w=4u l=4u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
 xmpbuf vbpb vbpb vdd vdd sg13_lv_pmos w=10u l=0.5u as=3.4p ad=3.4p ps=20.68u pd=20.68u
 
 .ends locsine_bias
