@@ -4,8 +4,9 @@ locsine common-mode loops: loop gain of each, broken at its cmfb output, at ever
 .include reference.inc
 .param ax=0 bx=0 ay=0 by=0
 
-* three sigma of the current that each controlled share absorbs, over 30 mismatch samples
-* (sigma 0.85 uA at ss_hot code 14, node x); sink is the bench's own pull of it at every pull-down node
+* at least three sigma of the current that each controlled share absorbs, over 30 mismatch samples
+* (sigma 0.76 uA at ss_hot code 14, node x, the largest measured; 2.55 uA is 3.3 sigma); sink is the
+* bench's own pull of it at every pull-down node
 .param offset=2.55u side=0 sink={side*offset}
 
 .include ../build/locsine_loops.inc

@@ -20,10 +20,11 @@ xmgn on vbcg fn vdd sg13_lv_pmos w=80u l=0.3u ng=16 as=16.7p ad=15.2p ps=96.68u 
 xmcp op vbnc qp vss sg13_lv_nmos w=100u l=1.5u ng=10 as=22.0p ad=19.0p ps=124.4u pd=103.8u
 xmcn on vbnc qn vss sg13_lv_nmos w=100u l=1.5u ng=10 as=22.0p ad=19.0p ps=124.4u pd=103.8u
 
-* pull-down: four fifths fixed and wide for headroom, a fifth under common-mode control and short
-* for a fast loop
-xmbp qp vbnb vss vss sg13_lv_nmos w=160u l=2u ng=16 as=33.4p ad=30.4p ps=186.7u pd=166.1u
-xmbn qn vbnb vss vss sg13_lv_nmos w=160u l=2u ng=16 as=33.4p ad=30.4p ps=186.7u pd=166.1u
+* pull-down: the fixed part wide for headroom, the controlled part short for a fast loop. The fixed
+* part is 14 fingers, so the controlled part idles at 5 uA or more at every corner and code, which
+* covers three sigma of the currents it must absorb either way
+xmbp qp vbnb vss vss sg13_lv_nmos w=140u l=2u ng=14 as=29.6p ad=26.6p ps=165.9u pd=145.3u
+xmbn qn vbnb vss vss sg13_lv_nmos w=140u l=2u ng=14 as=29.6p ad=26.6p ps=165.9u pd=145.3u
 xmfp qp vcmfb vss vss sg13_lv_nmos w=10u l=1u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
 xmfn qn vcmfb vss vss sg13_lv_nmos w=10u l=1u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
 
