@@ -211,3 +211,96 @@ loss and its pole, fitted to the stage's dc transfer and its response at the ton
 UTC). That fold cubic ran away beyond its fitted range at the sweep's 400 mVpp point at ff_cold,
 so the common gates' transfer is now a tanh with the same third-order term, which gives 1.02,
 0.33, 0.68 and 1.46 dB (make model, 21:41 UTC, runs/model.md). The row is met.
+
+Resistor pull-downs without integrator gain
+-------------------------------------------
+
+The second revision of the biquad first replaced the fixed part of each fold pull-down by an rppd of
+6.75 kohm under its cascode, with an 8R replica in the bias. The noise bench gave 390.0 uVrms at
+ss_hot, but the integrator gain fell to 65 and 61 at tt and 61 and 56 at ss_hot (scratch runs of the
+noise bench and of benches/blocks.py, 2026-12-23 03:20 UTC), because a cascode over a resistor gives
+only its own gm/gds, 23 to 47 at lengths of 1.5 to 6 um. With the resistor and the controlled part
+each under a cascode of its own the gain was 46 to 76 (03:33), and a long pull-down straight on the
+integrator node gave about 30. The noise of a lower gain is not comparable, since the noise bench
+follows the tone gain. These are the three recorded attempts of this revision at the noise row
+through the pull-downs. The pull-downs stay MOS in weak inversion under their cascodes.
+
+Noise follows Q
+---------------
+
+With the new fold-node bias, returns and lead, Q came to within 0.7% of 5 at the trimmed codes and
+the noise rose to 414.8 to 453.9 uVrms (noise bench at the four corners, 04:30 to 04:34 UTC),
+against 365.9 to 436.3 at Q 4.72 to 4.80. The noise over the tone gain was unchanged (251.5 against
+253.5 at ss_hot, 235.0 against 232.9 at tt). The units' centre tails then took 12 to 40 uVrms off
+the tails' share (noise bench on the old fold, 04:45 to 04:51 UTC). On the whole revision the noise
+is 403.6, 435.3, 371.8 and 404.6 uVrms at tt, ss_hot, ss_cold and ff_cold (make noise,
+runs/noise.md), about 4% under the first cut at equal Q, and the row stays open with these figures.
+
+Unit third harmonic at the fast, cold corner
+--------------------------------------------
+
+Three changes of the unit were tried against -45 dB of HD3 at 112 mV at ff_cold's lowest trimmed
+code (scratch unit sweeps, 03:10 to 03:30 UTC). A longer rppd (65 um a unit) gave -41.4 dB, but
+ss_hot then needs 7.44 uA a side, where the tails are 46 mV in triode. A triode PMOS as the
+degeneration, gate on vcm, gave -44.8 dB with ss_hot at 7.27 uA and needs a vcm port on the cell.
+The same with the gate 0.1 to 0.2 V below vcm gave -46.6 and -48.7 dB with ss_hot at 8.8 and 9.5 uA.
+The rppd follows the passive corners, so the degeneration is 1.5 times stronger at ss_hot than at
+ff_cold, and reaching -45 dB at ff_cold pushes ss_hot past its stack. The unit keeps its rppd
+(HD3 -36.2 dB at ff_cold code 3, gm record).
+
+Common tail out of headroom
+---------------------------
+
+A common tail into the split degeneration removes the tail noise from the differential output, but
+it drops I R / 2 under the tail and left it 93 mV in triode at ss_hot, code 15 (03:30 UTC). The cell
+now keeps a third of its tail current in the split tails and feeds two thirds into the centre tap,
+whose noise reaches both sources alike. At ss_hot the centre tails then have the least margin of the
+unit (op record).
+
+Fold node too high for fast, hot pairs
+--------------------------------------
+
+The first bias of the fold node from a common-gate replica on a PTAT-lifted divider put the fold
+nodes at 0.69 V at ss_hot and at fast transistors, 105 C, 1.14 V with slow passives, where the
+common gates kept 156 to 168 mV beyond vdsat with no signal and the unit pairs were 88 mV in triode
+(operating points, 06:30 UTC). The ac sweep there found no peak below code 15 and a tone gain of
+0.62. The common gates' vdsat hardly moves with temperature, so the lift is now nine fingers over a
+lower divider tap: the fold nodes sit near 0.6 V at every corner, and the crossing trims to code 12
+with Q 4.88 (ac sweeps, 06:43 UTC). Between the common gates and the pairs there is about 70 mV to
+share at fast PMOS and 105 C, which the signal swing exceeds, so neither keeps 50 mV at the signal
+peaks there.
+
+Cascode bias from a triode replica
+----------------------------------
+
+The triode-replica bias of the pull-down cascodes put the pull-down 36 mV in triode with fast NMOS
+at 105 C (04:03 UTC). The replica now stands on a tap of the supply, which holds the pull-downs at
+0.17 to 0.19 V.
+
+Controlled share too small for the mismatch
+-------------------------------------------
+
+With the integrating common-mode loop, the cmfb bench's offset of three sigma of sink current (2.55
+uA) made the x loop fail at ss_cold from code 8 to code 14 and at ff_cold from code 1 to code 12
+(cmfb bench, 06:13 UTC and a scratch merge with the new fold, 05:28 UTC): the controlled share idled
+at only 1.6 to 3.5 uA. The fixed part of each pull-down is now 14 fingers instead of 16, and the
+controlled share idles at 5.1 to 9.5 uA at every corner and crossing at codes 1 and 14 (operating
+points, 06:46 UTC).
+
+Buffer current
+--------------
+
+The buffer was cut from 120 uA a side. At 60 uA its HD3 at 300 mVpp was -59.3 dBc at ss_cold, and
+at 80 uA with 60 um followers its noise share was 5.1% at ss_hot, so it runs at 80 uA with 90 um
+followers (buffer bench, 03:38 to 04:37 UTC).
+
+Reset entry glitch larger than thought
+--------------------------------------
+
+A transient of the kit-cell sequencer had kept pos0 to pos2 under 0.78 mV on reset entry. The reset
+bench, with every output loaded by its switch gates and reset asserted in each of the 16 steps,
+shows the pos control of every unit that is on rising by 199 to 240 mV for about 50 ps when reset is
+asserted in the negative half (signoff sim of the reset bench at the four corners, 05:48 to 06:04
+UTC). Reset clears the polarity and the level together, and the inverted level inside each nor2b
+lags the polarity's fall. An off switch has its channel at vrefn or above, so its gate-source
+voltage stays under -0.13 V and it does not conduct. The logic bench now excuses only those bits.

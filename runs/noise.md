@@ -1,6 +1,6 @@
 # noise
 
-Made by `make noise` (`python3 benches/noise_roles.py`) on 2026-12-23 06:26 UTC, which runs
+Made by `make noise` (`python3 benches/noise_roles.py`) on 2026-12-23 06:51 UTC, which runs
 `signoff sim signoff/locsine.toml noise --corner CORNER --schematic` at each corner.
 
 Integrated differential output noise from 10 kHz to 200 MHz, an estimate from .noise of the
@@ -10,38 +10,38 @@ noise terms (channel, flicker, gate and series resistances of the MOS; body and 
 resistors), added in power; the share is of the total noise power. Roles are read from the instance
 paths, and a device that fits none is counted under other.
 
-| role | tt (code 8) uVrms | share (%) | ss_hot (code 13) uVrms | share (%) | ss_cold (code 11) uVrms | share (%) | ff_cold (code 5) uVrms | share (%) |
+| role | tt (code 8) uVrms | share (%) | ss_hot (code 12) uVrms | share (%) | ss_cold (code 11) uVrms | share (%) | ff_cold (code 4) uVrms | share (%) |
 |---|---:|---:|---:|---:|---:|---:|---:|---:|
-| unit pairs | 194.0 | 22.3 | 208.4 | 21.6 | 173.4 | 21.5 | 199.7 | 22.7 |
-| unit tails | 71.8 | 3.1 | 106.9 | 5.7 | 79.0 | 4.5 | 61.3 | 2.1 |
-| unit degeneration | 107.2 | 6.8 | 131.0 | 8.5 | 105.4 | 8.0 | 100.8 | 5.8 |
-| returns | 162.9 | 15.7 | 173.9 | 15.1 | 150.1 | 16.1 | 165.9 | 15.7 |
-| fold sources | 124.7 | 9.2 | 126.3 | 7.9 | 108.6 | 8.4 | 132.2 | 9.9 |
-| fold common gates | 17.2 | 0.2 | 22.0 | 0.2 | 14.6 | 0.2 | 20.8 | 0.2 |
-| fold cascodes | 34.0 | 0.7 | 38.9 | 0.8 | 29.3 | 0.6 | 34.4 | 0.7 |
-| fold pull-downs | 229.3 | 31.2 | 237.4 | 28.1 | 201.0 | 28.9 | 241.4 | 33.2 |
-| phase lead | 9.4 | 0.1 | 9.8 | 0.0 | 8.1 | 0.0 | 9.9 | 0.1 |
-| CMFB | 5.2 | 0.0 | 5.5 | 0.0 | 4.4 | 0.0 | 7.0 | 0.0 |
-| bias | 2.3 | 0.0 | 3.5 | 0.0 | 1.6 | 0.0 | 7.6 | 0.0 |
-| input transconductor pairs | 79.5 | 3.7 | 85.0 | 3.6 | 71.0 | 3.6 | 81.3 | 3.8 |
-| input transconductor tails | 34.8 | 0.7 | 48.1 | 1.2 | 36.8 | 1.0 | 32.6 | 0.6 |
-| input transconductor degeneration | 47.7 | 1.3 | 57.9 | 1.7 | 46.6 | 1.6 | 44.5 | 1.1 |
-| input transconductor switches | 22.0 | 0.3 | 32.9 | 0.5 | 29.6 | 0.6 | 16.9 | 0.2 |
+| unit pairs | 191.5 | 22.5 | 204.1 | 22.0 | 173.2 | 21.7 | 193.1 | 22.8 |
+| unit tails | 71.0 | 3.1 | 98.1 | 5.1 | 79.0 | 4.5 | 56.2 | 1.9 |
+| unit degeneration | 106.0 | 6.9 | 125.3 | 8.3 | 105.5 | 8.0 | 95.3 | 5.6 |
+| returns | 160.7 | 15.9 | 169.9 | 15.2 | 149.7 | 16.2 | 161.1 | 15.9 |
+| fold sources | 123.1 | 9.3 | 125.2 | 8.3 | 108.3 | 8.5 | 130.5 | 10.4 |
+| fold common gates | 15.9 | 0.2 | 18.0 | 0.2 | 14.3 | 0.1 | 16.3 | 0.2 |
+| fold cascodes | 32.7 | 0.7 | 37.0 | 0.7 | 28.3 | 0.6 | 32.7 | 0.7 |
+| fold pull-downs | 223.6 | 30.7 | 231.1 | 28.2 | 198.8 | 28.6 | 232.2 | 32.9 |
+| phase lead | 8.5 | 0.0 | 9.4 | 0.0 | 7.7 | 0.0 | 8.9 | 0.0 |
+| CMFB | 9.6 | 0.1 | 9.9 | 0.1 | 8.4 | 0.1 | 10.1 | 0.1 |
+| bias | 1.6 | 0.0 | 1.0 | 0.0 | 1.4 | 0.0 | 2.2 | 0.0 |
+| input transconductor pairs | 78.7 | 3.8 | 83.8 | 3.7 | 71.1 | 3.7 | 79.2 | 3.8 |
+| input transconductor tails | 34.4 | 0.7 | 44.6 | 1.1 | 36.9 | 1.0 | 30.8 | 0.6 |
+| input transconductor degeneration | 47.2 | 1.4 | 55.8 | 1.6 | 46.7 | 1.6 | 42.3 | 1.1 |
+| input transconductor switches | 22.0 | 0.3 | 32.2 | 0.5 | 29.7 | 0.6 | 16.5 | 0.2 |
 | input transconductor decoupling | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 |
-| integrator series resistors | 22.6 | 0.3 | 27.5 | 0.4 | 23.0 | 0.4 | 20.0 | 0.2 |
+| integrator series resistors | 23.2 | 0.3 | 27.9 | 0.4 | 23.7 | 0.4 | 20.3 | 0.3 |
 | integrating capacitors | 0.6 | 0.0 | 0.7 | 0.0 | 0.6 | 0.0 | 0.6 | 0.0 |
-| buffer | 84.1 | 4.2 | 95.1 | 4.5 | 80.0 | 4.6 | 79.7 | 3.6 |
+| buffer | 81.4 | 4.1 | 92.4 | 4.5 | 77.1 | 4.3 | 77.3 | 3.7 |
 | sequencer | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 |
-| reference source resistors | 11.7 | 0.1 | 13.4 | 0.1 | 11.1 | 0.1 | 11.2 | 0.1 |
-| other bench source resistors | 0.2 | 0.0 | 0.2 | 0.0 | 0.1 | 0.0 | 0.6 | 0.0 |
-| sum of the roles | 410.5 | 100.0 | 448.0 | 100.0 | 373.9 | 100.0 | 419.2 | 100.0 |
-| onoise_total | 410.5 | 100.0 | 448.0 | 100.0 | 373.9 | 100.0 | 419.2 | 100.0 |
+| reference source resistors | 11.7 | 0.1 | 13.1 | 0.1 | 11.1 | 0.1 | 11.0 | 0.1 |
+| other bench source resistors | 0.2 | 0.0 | 0.1 | 0.0 | 0.1 | 0.0 | 0.3 | 0.0 |
+| sum of the roles | 403.6 | 100.0 | 435.3 | 100.0 | 371.8 | 100.0 | 404.6 | 100.0 |
+| onoise_total | 403.6 | 100.0 | 435.3 | 100.0 | 371.8 | 100.0 | 404.6 | 100.0 |
 
 | corner | code | noise_uvrms (bench) | roles against onoise_total (%) | 1/f share of the power (%) |
 |---|---|---:|---:|---:|
-| tt | 8 | 410.5 | +0.000 | 1.5 |
-| ss_hot | 13 | 448.0 | +0.000 | 1.8 |
-| ss_cold | 11 | 373.9 | +0.000 | 1.6 |
-| ff_cold | 5 | 419.2 | +0.000 | 1.2 |
+| tt | 8 | 403.6 | -0.000 | 1.4 |
+| ss_hot | 12 | 435.3 | +0.000 | 1.7 |
+| ss_cold | 11 | 371.8 | +0.000 | 1.5 |
+| ff_cold | 4 | 404.6 | -0.000 | 1.2 |
 
 Devices that fit no role: none.
