@@ -39,7 +39,7 @@ Ports
      - common mode of both integrators and of the idle input units, 0.40 V
    * - vrefp, vrefn
      - input
-     - reference pair centred on vcm, 53.6 mV apart, source impedance at most 200 ohm
+     - reference pair centred on vcm, 50.2 mV apart, source impedance at most 200 ohm
    * - outp, outn
      - output
      - the tone, into 1 pF differential and 50 fF to ground on each side
@@ -61,7 +61,7 @@ Operating conditions
    * - Bias current iref
      - 10 uA at 27 C, proportional to absolute temperature
    * - Reference pair
-     - 53.6 mV differential about vcm = 0.40 V, source impedance at most 200 ohm
+     - 50.2 mV differential about vcm = 0.40 V, source impedance at most 200 ohm
    * - Load
      - 1 pF differential and 50 fF from each output to ground
 
@@ -449,28 +449,38 @@ The filter
 The biquad has two integrator node pairs, x and y, each with its own fold stage, common-mode loop
 and 1.5 pF of cap_cmim from each node to ground. With Gm the current into one node per volt of
 differential input, f0 = GmC / (pi C) and Q = GmC / GmB with GmC = GmD. GmB is two units and GmC
-and GmD ten each. A unit is eight cells of the input array: a PMOS pair (3.84 um / 1 um) with split
-tails and a 47.5 um rppd between its sources. The unit current tunes Gu with an exponent of 0.38 to
-0.47, and its HD3 at 112 mV peak is -35.8 dB at ff_cold and -41.9 to -51.2 dB elsewhere (gm record).
+and GmD ten each. A unit is eight cells of the input array: a PMOS pair (3.84 um / 1 um) whose
+47.5 um rppd degeneration is split in two halves. A third of the tail current feeds each source
+through split tails, and two thirds feed the centre tap, where their noise reaches both sources
+alike and leaves the differential output. The unit current tunes Gu with an exponent of 0.37 to
+0.46, and its HD3 at 112 mV peak is -37.2 dB at ff_cold and -43.2 to -51.9 dB elsewhere (gm record).
 
-The pair currents of each node meet at a fold node near 0.6 V (0.58 V at ff_cold to 0.65 V at
-ss_cold), where a degenerated PMOS source adds 25 uA at 27 C and one long degenerated NMOS return
-takes the tail currents back out. PMOS common gates carry the branch and the signal down into the
-integrator node, which cascoded NMOS pull-downs hold (1.5 um cascodes). Four fifths of each pull-down
-are fixed and matched to the source; the common-mode loop drives the last fifth with a fourfold
-current gain, so the node pairs stay within 10.5 mV of vcm in every run of the trim search at the
-four corners (tone bench).
+The pair currents of each node meet at a fold node near 0.6 V, where a degenerated PMOS source adds
+25 uA at 27 C and one long return takes the tail currents back out. The return's rppd drops at most
+0.2 V at code 15 with slow passives, and its narrow channel takes the rest of the room, so the
+returns stay saturated through code 15 at every corner. The fold node is set by a replica of the
+common gates on a supply divider, not by a PMOS threshold, so it stays near 0.6 V from fast to slow
+transistors. PMOS common gates carry the branch and the signal down into the integrator node, which
+cascoded NMOS pull-downs hold. Fourteen fingers of each pull-down are fixed; the common-mode loop
+drives the rest, which idles at 5 uA or more at every corner and code. The loop's detector pairs
+feed a diode, and a slow second pair integrates the remaining common-mode error into the same
+diode, so the node pairs stay within 2 mV of vcm at every trimmed code (ac record) and within 15 mV
+with 2.55 uA of extra sink or source at every pull-down (cmfb bench).
 
-The fold pole's lag is cancelled by a lead that scales with it. A 22 um square cmim from the
-opposite node drives the gate of an NMOS in strong inversion whose drain and source sit on the
-pull-down cascode's source, so its gate capacitance injects a current into the node through the
-cascode. Its gate is held near the supply through a long PMOS in triode. A 145 ohm rppd in series
-with each integrating capacitor adds a smaller lead that grows with the passives.
+The fold pole's lag is cancelled by two leads. A 23.7 um square cmim from the opposite node drives
+the gate of an NMOS in strong inversion whose drain and source sit on the pull-down cascode's
+source, so its gate capacitance injects a current into the node through the cascode; this lead
+follows the transistors. Its gate is charged from the supply by a diode and then floats. A 73 ohm
+rppd in series with each integrating capacitor adds a lead that follows the passives. Q is within
+0.7% of 5 at every corner's trimmed code and rises monotonically with the code (ac record).
 
 The bias moves binary segments of 1, 2, 4 and 8 units between the input and the output side of one
-NMOS mirror over a fixed 14 units on each side, so the unit current is iref (14 + code) / (29 - code).
-Each code moves f0 by 3.4 to 5.1% (1.9% from code 14 to 15 at ss_hot), and every corner's and
-crossing's amplitude peak lies inside codes 2 to 13 (ac record, crossings record).
+NMOS mirror over 10 fixed units on the input side and 23 on the output side, so the unit current is
+iref (23 + code) / (25 - code). The current steps grow with the code as the units' tuning exponent
+falls, so each code moves f0 by 3.5 to 3.9% at the four corners, and every corner's and crossing's
+amplitude peak lies inside codes 2 to 13 (ac record, crossings record). The buffer's PMOS followers
+run at 80 uA each, with HD3 at 300 mVpp of -67.5 to -75.2 dBc over the corners (a transient of the
+buffer alone into its load, 2026-12-23 06:38 UTC, which is not a committed bench).
 
 The input stage
 ~~~~~~~~~~~~~~~
@@ -480,7 +490,7 @@ The time-variant transconductor holds 31 cells of the same kind as the units', i
 errors of 1.15%, 0.36% and 1.26%. Every unit stays biased; the sequencer connects its inputs to the
 reference pair, either way round, or to vcm, so one unit switches at each step and the polarity
 changes only at level 0. With 31 cells against the 80 of GmD the input ratio is k = 31/80, and the
-reference pair sits 53.6 mV apart for the 200 mVpp tone. Each reference line has 2 pF of decoupling.
+reference pair sits 50.2 mV apart for the 200 mVpp tone. Each reference line has 2 pF of decoupling.
 The tail currents of the array leave through the fold stage's return at node x.
 
 The sequencer holds a thermometer code of the level, a direction bit and a polarity bit that is
@@ -495,9 +505,10 @@ Layout
 ~~~~~~
 
 The time-variant transconductor is drawn by a Magic script from the kit's device generators: its 31
-cells in one mirrored common-centroid row with a dummy at each end, the degeneration as rppd segments
-beside them, the 24 input and polarity switches beside the reference lines, and two 36.5 um cmim
-squares for the reference decoupling. It measures 16002 um2, passes the kit's DRC and LVS, and its
+cells in one mirrored common-centroid row with a dummy at each end, a row of centre tails above the
+well tie with the units' centre taps on four buses, the degeneration as rppd segments beside them,
+the 24 input and polarity switches beside the reference lines, and two 36.5 um cmim squares for the
+reference decoupling. It measures 17693 um2, passes the kit's DRC and LVS, and its
 capacitance-only extraction runs in the tone bench at the code that the search chooses on the
 schematic (signoff/locsine_tvt.toml).
 

@@ -150,3 +150,90 @@ admittances at 1 kHz and operating points at each corner's trimmed code.
      - The spectrum code refuses records that are not whole periods, and every caller asks it for
        the window.
      - spectrum tests
+
+Review of the corner-closed circuit
+-----------------------------------
+
+The circuit whose rows were met on the extracted core at every corner but noise was reviewed from
+its netlists and records, a run of the continuous integration on a clean clone, operating points
+and node admittances at ss_hot's top codes and at the crossings, the noise bench with one change at
+a time, a sine-driven whole-circuit transient, the drawn cell alone with and without its extracted
+capacitance, the model's tests and ablations, the logic bench and the flow. The second revision of
+the biquad answers rows 16 to 22 and 28; the model, flow and drawn-core rows are later work.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 12 30 24
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - At ss_hot Q went 4.88, 5.15 and 5.88 at codes 13 to 15 as the returns left saturation and
+       their Cgd grew on the fold node; with 8% more capacitance the peak moves to code 15, which
+       the search refuses.
+     - yield loss in trim
+     - Returns with at most 0.2 V of degeneration at code 15 and slow passives; a tuning law
+       (23 + code)/(25 - code) that keeps every corner's and crossing's peak inside codes 2 to 13.
+     - ac record (Q at every code, monotonic at every corner); crossings record; trim search test
+       on the ac record's curves with f0 shifted by -7 to +7%
+   * - Fast transistors at 105 C, 1.14 V and slow passives put the fold nodes at 0.536 V, with the
+       returns, common gates and pull-downs out of saturation and integrator gains of 39 and 48.
+     - blocks the rows at a legal crossing
+     - The fold node is held near 0.6 V by a common-gate replica on a supply divider, whatever the
+       PMOS threshold.
+     - crossings record (ac, op and the trimmed tone)
+   * - Q followed neither passive corner: -8.6% at tt with slow passives, +3.7% and +0.574 dB after
+       trim at ss_hot with fast passives.
+     - blocks the amplitude row at a crossing
+     - A larger gate-capacitance lead, which follows the transistors, beside a 73 ohm series
+       resistor, which follows the passives.
+     - ac record; crossings record with the trimmed tone
+   * - The units' HD3 sets THD: -35.8 dB at 112 mV at ff_cold's trimmed code, SFDR 50.83 dB there.
+     - stretch row fails on some parts
+     - Open after three recorded attempts (design failures, unit third harmonic).
+     - gm record; tone bench
+   * - The fold pull-downs' noise was said not to be a headroom limit: an rppd pull-down gave
+       389.0 uVrms at ss_hot.
+     - blocks the noise row
+     - The rppd pull-down costs the integrator gain (61 to 65); the pull-downs stay MOS, the units'
+       tails feed a centre tap, and the row stays open (design failures).
+     - noise row (pending); runs/noise.md by role
+   * - 40% of the current was in the buffer, 4% of the noise power.
+     - margin left unspent
+     - Buffer at 80 uA a side with 90 um followers, sized from its HD3 at 300 mVpp.
+     - power row; op record (current by block)
+   * - The CMFB's range was one-sided: 3.0 uA more sink collapsed x by 117 mV at tt, code 7.
+     - risk to every row on some parts
+     - A slow second pair integrates the common-mode error; the controlled share idles at 5 uA or
+       more; the cmfb bench offsets every pull-down by 2.55 uA either way and fails beyond 15 mV.
+     - cmfb bench (row cmfb_pm)
+   * - The model agrees only where it was tuned, at 200 mVpp, and its form is not the
+       specification's.
+     - agreement row is a calibration
+     - Not yet covered: the model in the specification's form.
+     - not yet covered (model bench, sweep record)
+   * - The flow routes its own synthesis of the RTL, not the netlist that the benches simulate.
+     - timing signed off on another netlist
+     - Not yet covered: the flow on the simulated netlist, or an equivalence proof.
+     - not yet covered (flow bench)
+   * - The logic bench excused every move on reset entry.
+     - check weakened
+     - A timed reset bench on the kit-cell netlist at every corner; the logic bench excuses only
+       the bits that it covers.
+     - reset bench (row reset_entry); logic bench
+   * - At 400 mVpp at ss_cold the tone breaks up, and the sweep record said "Failures: None".
+     - overload unspecified, record wrong
+     - A largest amplitude of 300 mVpp, a transistor point there at every corner, and a record
+       that names every point whose tone does not stay a tone.
+     - sweep record
+   * - The drawn core's buses run the whole row in one order, with unequal loads per unit and no
+       substrate ring.
+     - layout quality
+     - Not yet covered: mirrored, shielded buses and a ring in the drawn core.
+     - not yet covered (sign-off of the drawn cell, centroid test)
+   * - The cmfb bench reused a failed measure's old value across codes.
+     - check could pass silently
+     - Each code's measures are destroyed before it is measured, and a code without a crossing
+       stops the run with an error.
+     - cmfb bench

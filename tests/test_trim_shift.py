@@ -12,8 +12,6 @@ LIMIT_DB = 0.5
 # cases of the ac record that the search does not land, with the reason
 MISSES = {
     ("ss_hot", -7): "the shifted curve peaks at code 15, which the search refuses",
-    ("ss_hot", -6): "the shifted curve peaks at code 15, which the search refuses",
-    ("ss_hot", -5): "the shifted curve peaks at code 15, which the search refuses",
 }
 
 

@@ -1,14 +1,14 @@
 # gm
 
-Made by `python3 benches/blocks.py gm` (make gm) on 2026-12-22 07:16 UTC.
+Made by `python3 benches/blocks.py gm` (make gm) on 2026-12-23 07:15 UTC.
 
 One unit transconductor (8 cells) with the bias block, outputs held at 0.63 V, schematic. Gu is
-the current into one output per volt of differential input; alpha = d ln Gu / d ln I between
-neighbouring codes; HD3 at 112 mV peak differential input.
+the current into one output per volt of differential input; the side current is one pair device's at
+balance; alpha = d ln Gu / d ln I between neighbouring codes; HD3 at 112 mV peak differential input.
 
-| corner | trimmed code | tail (uA) | Gu (uS) | alpha | HD3 (dB) |
+| corner | trimmed code | side current (uA) | Gu (uS) | alpha | HD3 (dB) |
 |---|---|---|---|---|---|
-| tt | 7 | 3.06 | 13.41 | 0.423 | -41.9 |
-| ss_hot | 12 | 5.36 | 14.54 | 0.390 | -51.2 |
-| ss_cold | 11 | 3.59 | 14.41 | 0.384 | -44.8 |
-| ff_cold | 3 | 2.18 | 12.38 | 0.473 | -35.8 |
+| tt | 8 | 3.36 | 13.88 | 0.408 | -43.2 |
+| ss_hot | 12 | 5.44 | 14.50 | 0.368 | -51.9 |
+| ss_cold | 11 | 3.64 | 14.41 | 0.374 | -45.2 |
+| ff_cold | 4 | 2.44 | 13.03 | 0.456 | -37.2 |

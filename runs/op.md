@@ -1,276 +1,256 @@
 # op
 
-Made by `python3 benches/blocks.py op` (make op) on 2026-12-22 06:37 UTC.
+Made by `python3 benches/blocks.py op` (make op) on 2026-12-23 07:13 UTC.
 
 Least margin vds - vdss of each device over 200 ns of a whole-circuit transient at the corner's
-trimmed code (schematic, sequencer running, reference pair 57.2 mV), so the signal peaks are
-included. The aim is 50 mV. Switches, logic, the cascode-bias triode replica and the phase-lead
-gate capacitors with their bias resistors are left out.
+trimmed code (schematic, sequencer running, reference pair 50.2 mV), so the signal peaks are
+included. The aim is 50 mV. Switches, logic and the phase-lead gate capacitors with their charging
+diodes are left out.
 
-## tt (code 7, 500 to 700 ns)
+## tt (code 8, 500 to 700 ns)
 
-51 of 178 devices below 50 mV.
+13 of 226 devices below 50 mV.
 
 | device | margin (mV) |
 |---|---|
-| xdut.xgc0.xmp | 27.8 |
-| xdut.xgc1.xmp | 27.8 |
-| xdut.xgc2.xmp | 27.8 |
-| xdut.xgc3.xmp | 27.8 |
-| xdut.xgc4.xmp | 27.8 |
-| xdut.xgc5.xmp | 27.8 |
-| xdut.xgc6.xmp | 27.8 |
-| xdut.xgc7.xmp | 27.8 |
-| xdut.xgc8.xmp | 27.8 |
-| xdut.xgc9.xmp | 27.8 |
-| xdut.xgc0.xmn | 27.8 |
-| xdut.xgc1.xmn | 27.8 |
-| xdut.xgc2.xmn | 27.8 |
-| xdut.xgc3.xmn | 27.8 |
-| xdut.xgc4.xmn | 27.8 |
-| xdut.xgc5.xmn | 27.8 |
-| xdut.xgc6.xmn | 27.8 |
-| xdut.xgc7.xmn | 27.8 |
-| xdut.xgc8.xmn | 27.8 |
-| xdut.xgc9.xmn | 27.8 |
-| xdut.xfy.xmgp | 31.4 |
-| xdut.xfy.xmgn | 31.4 |
-| xdut.xgd0.xmn | 34.7 |
-| xdut.xgd1.xmn | 34.7 |
-| xdut.xgd2.xmn | 34.7 |
-| xdut.xgd3.xmn | 34.7 |
-| xdut.xgd4.xmn | 34.7 |
-| xdut.xgd5.xmn | 34.7 |
-| xdut.xgd6.xmn | 34.7 |
-| xdut.xgd7.xmn | 34.7 |
-| xdut.xgd8.xmn | 34.7 |
-| xdut.xgd9.xmn | 34.7 |
-| xdut.xgd0.xmp | 34.7 |
-| xdut.xgd1.xmp | 34.7 |
-| xdut.xgd2.xmp | 34.7 |
-| xdut.xgd3.xmp | 34.7 |
-| xdut.xgd4.xmp | 34.7 |
-| xdut.xgd5.xmp | 34.7 |
-| xdut.xgd6.xmp | 34.7 |
-| xdut.xgd7.xmp | 34.7 |
-| xdut.xgd8.xmp | 34.7 |
-| xdut.xgd9.xmp | 34.7 |
-| xdut.xfx.xmgn | 36.5 |
-| xdut.xfx.xmgp | 36.5 |
-| xdut.xgb0.xmn | 46.7 |
-| xdut.xgb1.xmn | 46.7 |
-| xdut.xgb0.xmp | 46.7 |
-| xdut.xgb1.xmp | 46.7 |
-| xdut.xfy.xmfn | 48.7 |
-| xdut.xfy.xmfp | 48.8 |
-| xdut.xtvt.xmn0 | 49.6 |
+| xdut.xbias.xmc4 | -55.3 |
+| xdut.xfy.xmfp | 37.4 |
+| xdut.xfy.xmfn | 37.4 |
+| xdut.xfy.xmgn | 38.6 |
+| xdut.xfy.xmgp | 38.6 |
+| xdut.xfx.xmgp | 39.0 |
+| xdut.xfx.xmgn | 39.1 |
+| xdut.xfx.xmfp | 39.1 |
+| xdut.xfx.xmfn | 39.1 |
+| xdut.xfy.xmbn | 48.5 |
+| xdut.xfy.xmbp | 48.5 |
+| xdut.xfx.xmbp | 49.1 |
+| xdut.xfx.xmbn | 49.2 |
 
 ## ss_hot (code 12, 500 to 700 ns)
 
-118 of 178 devices below 50 mV.
+130 of 226 devices below 50 mV.
 
 | device | margin (mV) |
 |---|---|
-| xdut.xfy.xmgn | 7.6 |
-| xdut.xfy.xmgp | 7.6 |
-| xdut.xfx.xmgn | 12.7 |
-| xdut.xfx.xmgp | 12.8 |
-| xdut.xfx.xmcp | 17.6 |
-| xdut.xfx.xmcn | 17.6 |
-| xdut.xfy.xmcp | 21.4 |
-| xdut.xfy.xmcn | 21.4 |
-| xdut.xgd0.xmtp | 26.9 |
-| xdut.xgd1.xmtp | 26.9 |
-| xdut.xgd2.xmtp | 26.9 |
-| xdut.xgd3.xmtp | 26.9 |
-| xdut.xgd4.xmtp | 26.9 |
-| xdut.xgd5.xmtp | 26.9 |
-| xdut.xgd6.xmtp | 26.9 |
-| xdut.xgd7.xmtp | 26.9 |
-| xdut.xgd8.xmtp | 26.9 |
-| xdut.xgd9.xmtp | 26.9 |
-| xdut.xgd0.xmtn | 26.9 |
-| xdut.xgd1.xmtn | 26.9 |
-| xdut.xgd2.xmtn | 26.9 |
-| xdut.xgd3.xmtn | 26.9 |
-| xdut.xgd4.xmtn | 26.9 |
-| xdut.xgd5.xmtn | 26.9 |
-| xdut.xgd6.xmtn | 26.9 |
-| xdut.xgd7.xmtn | 26.9 |
-| xdut.xgd8.xmtn | 26.9 |
-| xdut.xgd9.xmtn | 26.9 |
-| xdut.xfy.xmfn | 27.5 |
-| xdut.xfy.xmfp | 27.5 |
-| xdut.xbuf.xmsn | 29.0 |
-| xdut.xbuf.xmsp | 29.0 |
-| xdut.xfx.xmfp | 29.5 |
-| xdut.xfx.xmfn | 29.5 |
-| xdut.xtvt.xmt3n | 31.3 |
-| xdut.xtvt.xmt3p | 31.4 |
-| xdut.xfy.xmbp | 31.6 |
-| xdut.xfy.xmbn | 31.6 |
-| xdut.xgc0.xmtn | 31.7 |
-| xdut.xgc1.xmtn | 31.7 |
-| xdut.xgc2.xmtn | 31.7 |
-| xdut.xgc3.xmtn | 31.7 |
-| xdut.xgc4.xmtn | 31.7 |
-| xdut.xgc5.xmtn | 31.7 |
-| xdut.xgc6.xmtn | 31.7 |
-| xdut.xgc7.xmtn | 31.7 |
-| xdut.xgc8.xmtn | 31.7 |
-| xdut.xgc9.xmtn | 31.7 |
-| xdut.xgc0.xmtp | 31.7 |
-| xdut.xgc1.xmtp | 31.7 |
-| xdut.xgc2.xmtp | 31.7 |
-| xdut.xgc3.xmtp | 31.7 |
-| xdut.xgc4.xmtp | 31.7 |
-| xdut.xgc5.xmtp | 31.7 |
-| xdut.xgc6.xmtp | 31.7 |
-| xdut.xgc7.xmtp | 31.7 |
-| xdut.xgc8.xmtp | 31.7 |
-| xdut.xgc9.xmtp | 31.7 |
-| xdut.xgb0.xmtp | 31.8 |
-| xdut.xgb1.xmtp | 31.8 |
-| xdut.xgb0.xmtn | 31.8 |
-| xdut.xgb1.xmtn | 31.8 |
-| xdut.xfx.xmbp | 31.9 |
-| xdut.xfx.xmbn | 32.0 |
-| xdut.xbias.xmn6d | 32.5 |
-| xdut.xtvt.xmt0n | 32.8 |
-| xdut.xtvt.xmt0p | 33.4 |
-| xdut.xgc0.xmp | 33.5 |
-| xdut.xgc1.xmp | 33.5 |
-| xdut.xgc2.xmp | 33.5 |
-| xdut.xgc3.xmp | 33.5 |
-| xdut.xgc4.xmp | 33.5 |
-| xdut.xgc5.xmp | 33.5 |
-| xdut.xgc6.xmp | 33.5 |
-| xdut.xgc7.xmp | 33.5 |
-| xdut.xgc8.xmp | 33.5 |
-| xdut.xgc9.xmp | 33.5 |
-| xdut.xgc0.xmn | 33.5 |
-| xdut.xgc1.xmn | 33.5 |
-| xdut.xgc2.xmn | 33.5 |
-| xdut.xgc3.xmn | 33.5 |
-| xdut.xgc4.xmn | 33.5 |
-| xdut.xgc5.xmn | 33.5 |
-| xdut.xgc6.xmn | 33.5 |
-| xdut.xgc7.xmn | 33.5 |
-| xdut.xgc8.xmn | 33.5 |
-| xdut.xgc9.xmn | 33.5 |
-| xdut.xtvt.xmt1n | 33.8 |
-| xdut.xtvt.xmt2n | 33.8 |
-| xdut.xtvt.xmt1p | 33.8 |
-| xdut.xtvt.xmt2p | 33.9 |
-| xdut.xmrxn | 36.2 |
-| xdut.xmrxp | 36.2 |
-| xdut.xmryp | 37.7 |
-| xdut.xmryn | 37.7 |
-| xdut.xgd0.xmn | 37.9 |
-| xdut.xgd1.xmn | 37.9 |
-| xdut.xgd2.xmn | 37.9 |
-| xdut.xgd3.xmn | 37.9 |
-| xdut.xgd4.xmn | 37.9 |
-| xdut.xgd5.xmn | 37.9 |
-| xdut.xgd6.xmn | 37.9 |
-| xdut.xgd7.xmn | 37.9 |
-| xdut.xgd8.xmn | 37.9 |
-| xdut.xgd9.xmn | 37.9 |
-| xdut.xgd0.xmp | 37.9 |
-| xdut.xgd1.xmp | 37.9 |
-| xdut.xgd2.xmp | 37.9 |
-| xdut.xgd3.xmp | 37.9 |
-| xdut.xgd4.xmp | 37.9 |
-| xdut.xgd5.xmp | 37.9 |
-| xdut.xgd6.xmp | 37.9 |
-| xdut.xgd7.xmp | 37.9 |
-| xdut.xgd8.xmp | 37.9 |
-| xdut.xgd9.xmp | 37.9 |
+| xdut.xbias.xmc4 | -92.6 |
+| xdut.xfy.xmfn | 7.8 |
+| xdut.xfy.xmfp | 7.8 |
+| xdut.xfx.xmfp | 9.5 |
+| xdut.xfx.xmfn | 9.6 |
+| xdut.xgd0.xmtc | 11.6 |
+| xdut.xgd1.xmtc | 11.6 |
+| xdut.xgd2.xmtc | 11.6 |
+| xdut.xgd3.xmtc | 11.6 |
+| xdut.xgd4.xmtc | 11.6 |
+| xdut.xgd5.xmtc | 11.6 |
+| xdut.xgd6.xmtc | 11.6 |
+| xdut.xgd7.xmtc | 11.6 |
+| xdut.xgd8.xmtc | 11.6 |
+| xdut.xgd9.xmtc | 11.6 |
+| xdut.xgc0.xmtc | 11.7 |
+| xdut.xgc1.xmtc | 11.7 |
+| xdut.xgc2.xmtc | 11.7 |
+| xdut.xgc3.xmtc | 11.7 |
+| xdut.xgc4.xmtc | 11.7 |
+| xdut.xgc5.xmtc | 11.7 |
+| xdut.xgc6.xmtc | 11.7 |
+| xdut.xgc7.xmtc | 11.7 |
+| xdut.xgc8.xmtc | 11.7 |
+| xdut.xgc9.xmtc | 11.7 |
+| xdut.xgb0.xmtc | 11.8 |
+| xdut.xgb1.xmtc | 11.8 |
+| xdut.xtvt.xmt0c | 12.3 |
+| xdut.xtvt.xmt1c | 12.8 |
+| xdut.xtvt.xmt2c | 12.9 |
+| xdut.xtvt.xmt3c | 13.4 |
+| xdut.xfy.xmbn | 21.4 |
+| xdut.xfy.xmbp | 21.4 |
+| xdut.xfx.xmbp | 22.0 |
+| xdut.xfx.xmbn | 22.0 |
+| xdut.xfx.xmgn | 28.2 |
+| xdut.xfx.xmgp | 28.2 |
+| xdut.xfy.xmgn | 28.5 |
+| xdut.xfy.xmgp | 28.5 |
+| xdut.xfx.xmcn | 37.5 |
+| xdut.xfx.xmcp | 37.5 |
 | xdut.xbias.xmn5 | 38.0 |
-| xdut.xcy.xmta | 46.9 |
-| xdut.xcy.xmtb | 47.0 |
+| xdut.xfy.xmcp | 38.2 |
+| xdut.xfy.xmcn | 38.2 |
+| xdut.xgc0.xmp | 42.3 |
+| xdut.xgc1.xmp | 42.3 |
+| xdut.xgc2.xmp | 42.3 |
+| xdut.xgc3.xmp | 42.3 |
+| xdut.xgc4.xmp | 42.3 |
+| xdut.xgc5.xmp | 42.3 |
+| xdut.xgc6.xmp | 42.3 |
+| xdut.xgc7.xmp | 42.3 |
+| xdut.xgc8.xmp | 42.3 |
+| xdut.xgc9.xmp | 42.3 |
+| xdut.xgc0.xmn | 42.3 |
+| xdut.xgc1.xmn | 42.3 |
+| xdut.xgc2.xmn | 42.3 |
+| xdut.xgc3.xmn | 42.3 |
+| xdut.xgc4.xmn | 42.3 |
+| xdut.xgc5.xmn | 42.3 |
+| xdut.xgc6.xmn | 42.3 |
+| xdut.xgc7.xmn | 42.3 |
+| xdut.xgc8.xmn | 42.3 |
+| xdut.xgc9.xmn | 42.3 |
+| xdut.xgd0.xmn | 43.4 |
+| xdut.xgd1.xmn | 43.4 |
+| xdut.xgd2.xmn | 43.4 |
+| xdut.xgd3.xmn | 43.4 |
+| xdut.xgd4.xmn | 43.4 |
+| xdut.xgd5.xmn | 43.4 |
+| xdut.xgd6.xmn | 43.4 |
+| xdut.xgd7.xmn | 43.4 |
+| xdut.xgd8.xmn | 43.4 |
+| xdut.xgd9.xmn | 43.4 |
+| xdut.xgd0.xmp | 43.5 |
+| xdut.xgd1.xmp | 43.5 |
+| xdut.xgd2.xmp | 43.5 |
+| xdut.xgd3.xmp | 43.5 |
+| xdut.xgd4.xmp | 43.5 |
+| xdut.xgd5.xmp | 43.5 |
+| xdut.xgd6.xmp | 43.5 |
+| xdut.xgd7.xmp | 43.5 |
+| xdut.xgd8.xmp | 43.5 |
+| xdut.xgd9.xmp | 43.5 |
+| xdut.xgd0.xmtp | 43.8 |
+| xdut.xgd1.xmtp | 43.8 |
+| xdut.xgd2.xmtp | 43.8 |
+| xdut.xgd3.xmtp | 43.8 |
+| xdut.xgd4.xmtp | 43.8 |
+| xdut.xgd5.xmtp | 43.8 |
+| xdut.xgd6.xmtp | 43.8 |
+| xdut.xgd7.xmtp | 43.8 |
+| xdut.xgd8.xmtp | 43.8 |
+| xdut.xgd9.xmtp | 43.8 |
+| xdut.xgd0.xmtn | 43.8 |
+| xdut.xgd1.xmtn | 43.8 |
+| xdut.xgd2.xmtn | 43.8 |
+| xdut.xgd3.xmtn | 43.8 |
+| xdut.xgd4.xmtn | 43.8 |
+| xdut.xgd5.xmtn | 43.8 |
+| xdut.xgd6.xmtn | 43.8 |
+| xdut.xgd7.xmtn | 43.8 |
+| xdut.xgd8.xmtn | 43.8 |
+| xdut.xgd9.xmtn | 43.8 |
+| xdut.xgc0.xmtp | 44.0 |
+| xdut.xgc1.xmtp | 44.0 |
+| xdut.xgc2.xmtp | 44.0 |
+| xdut.xgc3.xmtp | 44.0 |
+| xdut.xgc4.xmtp | 44.0 |
+| xdut.xgc5.xmtp | 44.0 |
+| xdut.xgc6.xmtp | 44.0 |
+| xdut.xgc7.xmtp | 44.0 |
+| xdut.xgc8.xmtp | 44.0 |
+| xdut.xgc9.xmtp | 44.0 |
+| xdut.xgc0.xmtn | 44.0 |
+| xdut.xgc1.xmtn | 44.0 |
+| xdut.xgc2.xmtn | 44.0 |
+| xdut.xgc3.xmtn | 44.0 |
+| xdut.xgc4.xmtn | 44.0 |
+| xdut.xgc5.xmtn | 44.0 |
+| xdut.xgc6.xmtn | 44.0 |
+| xdut.xgc7.xmtn | 44.0 |
+| xdut.xgc8.xmtn | 44.0 |
+| xdut.xgc9.xmtn | 44.0 |
+| xdut.xgb0.xmtn | 44.1 |
+| xdut.xgb1.xmtn | 44.1 |
+| xdut.xgb0.xmtp | 44.1 |
+| xdut.xgb1.xmtp | 44.1 |
+| xdut.xtvt.xmt3p | 48.9 |
+| xdut.xtvt.xmt3n | 48.9 |
 
 ## ss_cold (code 11, 500 to 700 ns)
 
-2 of 178 devices below 50 mV.
+5 of 226 devices below 50 mV.
 
 | device | margin (mV) |
 |---|---|
-| xdut.xbuf.xmsn | 37.2 |
-| xdut.xbuf.xmsp | 37.2 |
-| xdut.xfx.xmcp | 57.3 |
-| xdut.xfx.xmcn | 57.4 |
-| xdut.xgc0.xmp | 60.5 |
+| xdut.xbias.xmc4 | -77.7 |
+| xdut.xfy.xmfp | 40.1 |
+| xdut.xfy.xmfn | 40.1 |
+| xdut.xfx.xmfn | 42.1 |
+| xdut.xfx.xmfp | 42.1 |
 
-## ff_cold (code 3, 500 to 700 ns)
+## ff_cold (code 4, 500 to 700 ns)
 
-65 of 178 devices below 50 mV.
+57 of 226 devices below 50 mV.
 
 | device | margin (mV) |
 |---|---|
-| xdut.xgc0.xmn | 13.3 |
-| xdut.xgc1.xmn | 13.3 |
-| xdut.xgc2.xmn | 13.3 |
-| xdut.xgc3.xmn | 13.3 |
-| xdut.xgc4.xmn | 13.3 |
-| xdut.xgc5.xmn | 13.3 |
-| xdut.xgc6.xmn | 13.3 |
-| xdut.xgc7.xmn | 13.3 |
-| xdut.xgc8.xmn | 13.3 |
-| xdut.xgc9.xmn | 13.3 |
-| xdut.xgc0.xmp | 13.3 |
-| xdut.xgc1.xmp | 13.3 |
-| xdut.xgc2.xmp | 13.3 |
-| xdut.xgc3.xmp | 13.3 |
-| xdut.xgc4.xmp | 13.3 |
-| xdut.xgc5.xmp | 13.3 |
-| xdut.xgc6.xmp | 13.3 |
-| xdut.xgc7.xmp | 13.3 |
-| xdut.xgc8.xmp | 13.3 |
-| xdut.xgc9.xmp | 13.3 |
-| xdut.xfy.xmgp | 14.8 |
-| xdut.xfy.xmgn | 14.8 |
-| xdut.xfx.xmgp | 18.4 |
-| xdut.xfx.xmgn | 18.4 |
-| xdut.xgd0.xmn | 19.5 |
-| xdut.xgd1.xmn | 19.5 |
-| xdut.xgd2.xmn | 19.5 |
-| xdut.xgd3.xmn | 19.5 |
-| xdut.xgd4.xmn | 19.5 |
-| xdut.xgd5.xmn | 19.5 |
-| xdut.xgd6.xmn | 19.5 |
-| xdut.xgd7.xmn | 19.5 |
-| xdut.xgd8.xmn | 19.5 |
-| xdut.xgd9.xmn | 19.5 |
-| xdut.xgd0.xmp | 19.6 |
-| xdut.xgd1.xmp | 19.6 |
-| xdut.xgd2.xmp | 19.6 |
-| xdut.xgd3.xmp | 19.6 |
-| xdut.xgd4.xmp | 19.6 |
-| xdut.xgd5.xmp | 19.6 |
-| xdut.xgd6.xmp | 19.6 |
-| xdut.xgd7.xmp | 19.6 |
-| xdut.xgd8.xmp | 19.6 |
-| xdut.xgd9.xmp | 19.6 |
-| xdut.xgb0.xmp | 30.3 |
-| xdut.xgb1.xmp | 30.3 |
-| xdut.xgb0.xmn | 30.4 |
-| xdut.xgb1.xmn | 30.4 |
-| xdut.xtvt.xmp0 | 39.8 |
-| xdut.xtvt.xmn0 | 39.8 |
-| xdut.xtvt.xmn1 | 40.0 |
-| xdut.xtvt.xmp1 | 40.2 |
-| xdut.xtvt.xmn2 | 41.7 |
-| xdut.xfy.xmfn | 41.9 |
-| xdut.xfy.xmfp | 41.9 |
-| xdut.xtvt.xmp2 | 42.2 |
-| xdut.xfx.xmfp | 44.0 |
-| xdut.xfx.xmfn | 44.1 |
-| xdut.xfy.xmbn | 45.2 |
-| xdut.xfy.xmbp | 45.3 |
-| xdut.xbias.xmn6d | 45.9 |
-| xdut.xfx.xmbp | 45.9 |
-| xdut.xfx.xmbn | 45.9 |
-| xdut.xtvt.xmn3 | 47.0 |
-| xdut.xtvt.xmp3 | 47.3 |
+| xdut.xbias.xmc4 | -12.6 |
+| xdut.xgc0.xmn | 9.8 |
+| xdut.xgc1.xmn | 9.8 |
+| xdut.xgc2.xmn | 9.8 |
+| xdut.xgc3.xmn | 9.8 |
+| xdut.xgc4.xmn | 9.8 |
+| xdut.xgc5.xmn | 9.8 |
+| xdut.xgc6.xmn | 9.8 |
+| xdut.xgc7.xmn | 9.8 |
+| xdut.xgc8.xmn | 9.8 |
+| xdut.xgc9.xmn | 9.8 |
+| xdut.xgc0.xmp | 9.8 |
+| xdut.xgc1.xmp | 9.8 |
+| xdut.xgc2.xmp | 9.8 |
+| xdut.xgc3.xmp | 9.8 |
+| xdut.xgc4.xmp | 9.8 |
+| xdut.xgc5.xmp | 9.8 |
+| xdut.xgc6.xmp | 9.8 |
+| xdut.xgc7.xmp | 9.8 |
+| xdut.xgc8.xmp | 9.8 |
+| xdut.xgc9.xmp | 9.8 |
+| xdut.xgd0.xmn | 10.8 |
+| xdut.xgd1.xmn | 10.8 |
+| xdut.xgd2.xmn | 10.8 |
+| xdut.xgd3.xmn | 10.8 |
+| xdut.xgd4.xmn | 10.8 |
+| xdut.xgd5.xmn | 10.8 |
+| xdut.xgd6.xmn | 10.8 |
+| xdut.xgd7.xmn | 10.8 |
+| xdut.xgd8.xmn | 10.8 |
+| xdut.xgd9.xmn | 10.8 |
+| xdut.xgd0.xmp | 10.8 |
+| xdut.xgd1.xmp | 10.8 |
+| xdut.xgd2.xmp | 10.8 |
+| xdut.xgd3.xmp | 10.8 |
+| xdut.xgd4.xmp | 10.8 |
+| xdut.xgd5.xmp | 10.8 |
+| xdut.xgd6.xmp | 10.8 |
+| xdut.xgd7.xmp | 10.8 |
+| xdut.xgd8.xmp | 10.8 |
+| xdut.xgd9.xmp | 10.8 |
+| xdut.xgb0.xmp | 24.1 |
+| xdut.xgb1.xmp | 24.1 |
+| xdut.xgb0.xmn | 24.1 |
+| xdut.xgb1.xmn | 24.1 |
+| xdut.xtvt.xmn0 | 28.1 |
+| xdut.xtvt.xmp0 | 28.1 |
+| xdut.xtvt.xmn1 | 29.3 |
+| xdut.xtvt.xmp1 | 29.4 |
+| xdut.xtvt.xmn2 | 31.9 |
+| xdut.xtvt.xmp2 | 32.3 |
+| xdut.xtvt.xmn3 | 37.1 |
+| xdut.xtvt.xmp3 | 37.2 |
+| xdut.xfx.xmgn | 44.8 |
+| xdut.xfx.xmgp | 44.8 |
+| xdut.xfy.xmgp | 44.9 |
+| xdut.xfy.xmgn | 44.9 |
 
+## Supply current by block, tt (code 8)
+
+From vdda at the operating point with the sequencer outputs held at level 4: 652.1 uA in all
+(0.783 mW), of which 10.0 uA is the bench's reference current
+into iref. The sequencer's own supply, vddd, is not counted.
+
+| block | current (uA) | share (%) |
+|---|---:|---:|
+| bias | 122.9 | 18.8 |
+| input transconductor | 26.0 | 4.0 |
+| units | 147.6 | 22.6 |
+| fold stages | 105.4 | 16.2 |
+| common-mode loops | 65.8 | 10.1 |
+| buffer | 174.3 | 26.7 |

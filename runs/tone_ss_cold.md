@@ -1,27 +1,27 @@
 # tone
 
-Made by `signoff sim signoff/locsine.toml tone --corner ss_hot,ss_cold,ff_cold -j 3 --out build/tone3` on 2026-12-22 19:35 UTC, corner ss_cold. The search runs on the
+Made by `signoff sim signoff/locsine.toml tone --corner tt,ss_hot,ss_cold,ff_cold -j 4` on 2026-12-23 07:33 UTC, corner ss_cold. The search runs on the
 schematic core, the chosen code on the configured core (extracted where the configuration draws it).
 
 | run | code | mVpp | THD (dBc) | SFDR (dB) | time points | CPU minutes |
 |---|---|---|---|---|---|---|
-| search | 8 | 130.02 | -61.02 | 61.05 | 14220 | 3.0 |
-| search | 3 | 49.68 | -63.40 | 63.56 | 14220 | 2.8 |
-| search | 11 | 191.33 | -57.75 | 57.78 | 14220 | 2.6 |
-| search | 13 | 158.10 | -61.52 | 61.60 | 14220 | 2.7 |
-| search | 10 | 180.05 | -58.50 | 58.53 | 14220 | 2.6 |
-| search | 12 | 180.43 | -58.95 | 58.98 | 14220 | 2.5 |
-| final | 11 | 201.92 | -55.95 | 55.98 | 14202 | 3.3 |
+| search | 8 | 117.30 | -62.35 | 62.39 | 14220 | 4.8 |
+| search | 3 | 48.21 | -64.42 | 61.18 | 14220 | 4.4 |
+| search | 11 | 191.18 | -56.82 | 56.85 | 14220 | 5.2 |
+| search | 13 | 166.90 | -59.18 | 59.24 | 14220 | 5.4 |
+| search | 10 | 170.14 | -58.81 | 58.83 | 14220 | 4.8 |
+| search | 12 | 189.93 | -56.91 | 56.94 | 14220 | 4.7 |
+| final | 11 | 200.77 | -55.42 | 55.45 | 14202 | 6.4 |
 
 | figure | value |
 |---|---|
 | trim_code | 11 |
 | measurements | 6 |
-| untrimmed_error_db | -3.740 |
-| search_amplitude_error_db | -0.385 |
-| search_thd_db | -57.75 |
-| amplitude_error_db | 0.083 |
-| thd_db | -55.95 |
-| sfdr_db | 55.98 |
-| x_cm_mv | -5.17 |
-| y_cm_mv | 3.68 |
+| untrimmed_error_db | -4.635 |
+| search_amplitude_error_db | -0.392 |
+| search_thd_db | -56.82 |
+| amplitude_error_db | 0.033 |
+| thd_db | -55.42 |
+| sfdr_db | 55.45 |
+| x_cm_mv | 1.06 |
+| y_cm_mv | 1.28 |
