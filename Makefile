@@ -92,7 +92,7 @@ test: build-all
 	echo "signoff/pending:"; cat signoff/pending; exit $$status
 
 # the tone bench at one corner (tt unless CORNER is given), recorded in runs/tone_CORNER.md and
-# runs/tone_spectrum_CORNER.csv; about 20 minutes. signoff prints only at the end, so each
+# runs/tone_spectrum_CORNER.csv; about 40 minutes. signoff prints only at the end, so each
 # measurement is shown from the bench's log as it finishes
 CORNER   ?= tt
 TONE_RUN := $(BUILD)/signoff/locsine.sim.tone/spec/tone/$(CORNER)
@@ -129,7 +129,7 @@ model: build-all
 	$(RUN) python benches/record_model.py $(MODEL_RUN) "make model"
 
 # amplitude, THD and SFDR against the reference at each corner's model code, from the parameters of
-# make model, with whole-circuit transients at three references; recorded in runs/sweep.md and
+# make model, with whole-circuit transients at four references; recorded in runs/sweep.md and
 # runs/sweep.csv. SWEEP_CORNERS limits the corners (all four unless given)
 SWEEP_CORNERS ?=
 sweep: build-all

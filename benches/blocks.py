@@ -22,7 +22,8 @@ ROOT = Path(__file__).resolve().parents[1]
 KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
 CELLS = ["bias", "gm", "tvt", "fold", "cmfb", "buffer"]
 TONE = 20e6
-WORKERS = 3
+# ngspice runs at once, one thread each; LOCSINE_WORKERS sets another count
+WORKERS = int(os.environ.get("LOCSINE_WORKERS", "3"))
 
 # bench inputs, from the benches' one reference file: the integrator common mode, and the reference
 # pair for k = GmA/GmD = 31/80 at 200 mVpp
@@ -439,6 +440,23 @@ def block_currents(corner, code):
     return total, reference, dict(zip([name for _, name, _ in BLOCK_SUPPLIES], currents))
 
 
+def return_drop(corner):
+    """Largest drop over a return's degeneration at code 15, sequencer held at level 4."""
+    names = [f"v(xdut.{node})" for node in ("rxp", "rxn", "ryp", "ryn")]
+    deck = ac_deck(corner, 15, control="op\nprint " + " ".join(names) + "\n")
+    folder, text = simulate(f"returns_{corner['name']}", deck)
+    return max(need(values(text), names, folder))
+
+
+def return_lines():
+    places = corners() + CROSSINGS
+    drops = pool_map(return_drop, places)
+    lines = ["## Return degeneration at code 15", "",
+             "The largest drop over the four returns' rppd at the operating point at code 15, sequencer held at",
+             "level 4. The aim is at most 0.2 V with slow passives.", "", "| corner | drop (V) |", "|---|---|"]
+    return lines + [f"| {corner['name']} | {drop:.3f} |" for corner, drop in zip(places, drops)]
+
+
 def op_lines(jobs, tables):
     lines = ["Least margin vds - vdss of each device over 200 ns of a whole-circuit transient at the corner's",
              f"trimmed code (schematic, sequencer running, reference pair {VREF * 1e3:.1f} mV), so the signal peaks are",
@@ -551,12 +569,13 @@ def main():
             "into iref. The sequencer's own supply, vddd, is not counted.", "",
             "| block | current (uA) | share (%) |", "|---|---:|---:|"]
         lines += [f"| {name} | {value * 1e6:.1f} | {100 * value / total:.1f} |" for name, value in currents.items()]
-        record("op", lines)
+        record("op", lines + [""] + return_lines())
 
     if what == "crossings":
-        lines = ["The shortest block benches at the crossings that the ranges allow: slow transistors cold with",
-                 "fast passives, fast transistors hot at 1.14 V with slow passives, slow transistors hot with fast",
-                 "passives, and typical transistors with slow and with fast passives. Schematic.", "", "## ac", ""] + ac_lines(sweeps)[-(len(places) + 3):]
+        lines = ["The block benches at the crossings that the ranges allow: slow transistors cold with fast",
+                 "passives, fast transistors hot at 1.14 V with slow passives, slow transistors hot with fast",
+                 "passives, typical transistors with slow and with fast passives, and the kit's sf and fs at 1.14 V",
+                 "and 105 C. ac, gm and op on the schematic, the tone as its section says.", "", "## ac"] + ac_lines(sweeps)[-(len(places) + 3):]
         lines += ["", "## gm", ""] + gm_lines(places, sweeps)[-(len(places) + 2):]
         lines += ["", "## op", ""] + op_lines(jobs, tables)[5:]
         cells = configured_cells()

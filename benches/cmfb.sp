@@ -112,14 +112,16 @@ foreach side 0 1 -1
     meas ac phcx find phx when magx=1 fall=1
     meas ac fcy when magy=1 fall=1
     meas ac phcy find phy when magy=1 fall=1
+* cph can add a whole turn where the phase swings fast below the crossing (ss_hot, code 14); the
+* crossing's phase is taken into -360 to 0 degrees, so a lag past -180 stays a negative margin
+    while phcx > 0
+      let phcx = phcx-360
+    end
+    while phcy > 0
+      let phcy = phcy-360
+    end
     let pmx = 180+phcx
     let pmy = 180+phcy
-    if pmx > 180
-      echo "Error: x loop phase unwrapped above zero at code $c with sink $side sigma"
-    end
-    if pmy > 180
-      echo "Error: y loop phase unwrapped above zero at code $c with sink $side sigma"
-    end
     echo "code $c, sink $side sigma: x $&pmx deg at $&fcx Hz, y $&pmy deg at $&fcy Hz"
     echo "pm_deg = $&pmx"
     echo "pm_deg = $&pmy"

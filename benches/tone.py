@@ -1,7 +1,6 @@
 import math
 import os
 import re
-import resource
 import shutil
 import subprocess
 import sys
@@ -111,11 +110,12 @@ class Run:
                       step=1 / TONE / POINTS, stop=STOP, record=record.name)
         for attempt, max_step in enumerate(MAX_STEPS):
             deck.write_text(DECK.format(maxstep=max_step, **fields))
-            before = resource.getrusage(resource.RUSAGE_CHILDREN)
+            # the child's own usage: RUSAGE_CHILDREN would also count the runs of other threads
             with open(log, "w") as stream:
-                done = subprocess.run(["ngspice", "-b", deck.name], cwd=self.folder, stdout=stream, stderr=subprocess.STDOUT)
-            after = resource.getrusage(resource.RUSAGE_CHILDREN)
-            minutes = (after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime) / 60
+                done = subprocess.Popen(["ngspice", "-b", deck.name], cwd=self.folder, stdout=stream, stderr=subprocess.STDOUT)
+                _, status, usage = os.wait4(done.pid, 0)
+                done.returncode = os.waitstatus_to_exitcode(status)
+            minutes = (usage.ru_utime + usage.ru_stime) / 60
 
             text = log.read_text(errors="replace")
             stalls = [line for line in text.splitlines() if "timestep too small" in line.lower()]

@@ -64,6 +64,9 @@ Operating conditions
      - 50.2 mV differential about vcm = 0.40 V, source impedance at most 200 ohm
    * - Load
      - 1 pF differential and 50 fF from each output to ground
+   * - Tone amplitude
+     - 200 mVpp at the pair above, in proportion to the pair up to 300 mVpp (200 mVpp at ss_cold);
+       see the amplitude sweep
 
 The corners are tt (1.2 V, 27 C), ss_hot (1.14 V, 105 C, slow passives), ss_cold (1.14 V, 0 C,
 slow passives) and ff_cold (1.26 V, 0 C, fast passives).
@@ -75,7 +78,7 @@ Every figure below names its netlist and the run that made it. The time-variant 
 is drawn, and "extracted" means its capacitance-extracted netlist in the whole circuit with every
 other block as its schematic.
 
-.. list-table:: Extracted core after trim; .ci/run of 2026-12-22 07:18 to 08:24 UTC, and make tone at tt, 14:32 UTC
+.. list-table:: Extracted core after trim; signoff sim of the tone bench at the four corners, 2026-12-23 07:34 UTC (runs/tone_CORNER.md)
    :header-rows: 1
 
    * - Row
@@ -86,30 +89,70 @@ other block as its schematic.
      - ff_cold
    * - THD, harmonics 2 to 17 (dBc)
      - at most -45 at tt, -40
-     - -54.42
-     - -61.43
-     - -55.95
-     - -50.82
+     - -55.92
+     - -60.89
+     - -55.42
+     - -51.82
    * - Amplitude (dB re 200 mVpp)
      - within 0.5
-     - +0.04
-     - -0.03
-     - +0.08
-     - +0.06
+     - -0.13
+     - -0.13
+     - +0.03
+     - -0.32
    * - SFDR (dB)
      - stretch, at least 50
-     - 54.42
-     - 61.53
-     - 55.98
-     - 50.83
+     - 55.93
+     - 60.91
+     - 55.45
+     - 51.83
    * - Trim code, measurements
      - at most 6
-     - 7, 6
+     - 8, 6
      - 12, 6
      - 11, 6
      - 4, 6
 
-.. list-table:: Schematic; signoff sim of the powerup, cmfb and steps benches, 2026-12-22 14:29 to 14:41 UTC, noise from make noise, 14:27 UTC, search figures from the .ci/run above
+.. list-table:: Extracted core; signoff sim of the powerup bench at the four corners, 2026-12-23 08:42 to 09:03 UTC, and of the cmfb bench, 09:03 to 11:16 UTC
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+   * - Tone at the default code 8 after power-up (mVpp)
+     - 178 to 224 at tt
+     - 190.11
+     - 96.59
+     - 118.28
+     - 114.81
+   * - SINAD at code 8 (dB)
+     - at least 30
+     - 44.54
+     - 47.42
+     - 45.86
+     - 54.38
+   * - Power-up to within 1 dB (ns)
+     - at most 1000
+     - 450.8
+     - 300.8
+     - 350.8
+     - 250.8
+   * - Power, both supplies (mW)
+     - at most 2.5 at tt
+     - 0.851
+     - 0.929
+     - 0.700
+     - 0.882
+   * - Common-mode loop phase margin, least over codes and offsets (deg)
+     - at least 55
+     - 72.3
+     - 65.9
+     - 71.5
+     - 71.4
+
+.. list-table:: Schematic; trim search of the tone bench (2026-12-23 07:34 UTC) and make noise (09:24 UTC)
    :header-rows: 1
 
    * - Row
@@ -120,51 +163,32 @@ other block as its schematic.
      - ff_cold
    * - Trim search at the chosen code, amplitude (dB) and THD (dBc)
      -
-     - -0.35, -56.13
-     - -0.43, -64.16
-     - -0.39, -57.75
-     - -0.35, -52.49
-   * - Tone at the default code 8 after power-up (mVpp)
-     - 178 to 224 at tt
-     - 198.71
-     - 121.78
-     - 137.60
-     - 106.17
-   * - SINAD at code 8 (dB)
-     - at least 30
-     - 42.94
-     - 45.94
-     - 44.58
-     - 54.24
-   * - Power-up to within 1 dB (ns)
-     - at most 1000
-     - 350.8
-     - 500.8
-     - 500.8
-     - 300.8
-   * - Power, both supplies (mW)
-     - at most 2.5 at tt
-     - 0.865
-     - 0.950
-     - 0.704
-     - 0.897
+     - -0.52, -57.72
+     - -0.53, -63.48
+     - -0.39, -56.82
+     - -0.66, -53.24
+   * - Amplitude before trim, code 8 (dB)
+     -
+     - -0.52
+     - -6.40
+     - -4.64
+     - -4.90
    * - Output noise, 10 kHz to 200 MHz, .noise estimate (uVrms)
      - at most 400
-     - 404.5
-     - 436.3
-     - 365.9
-     - 406.8
-   * - Common-mode loop phase margin (deg)
-     - at least 55
-     - 77.5
-     - 76.0
-     - 77.7
-     - 76.5
+     - 403.5
+     - 435.3
+     - 371.8
+     - 404.6
 
-Over 30 mismatch samples at tt the cumulative step levels stay 1.20 to 1.43% from sin(k pi/8)
-against a limit of 5% (steps bench, 14:41 UTC).
+Over 10 mismatch samples of the whole circuit at tt, each with its own trim search, every sample
+chooses code 8, the amplitude after trim is -0.21 to -0.04 dB and THD -56.15 to -55.24 dBc
+(runs/mismatch.md, make mismatch, 2026-12-23 09:08 UTC, extracted core).
 
-.. list-table:: Model against the extracted core at the model's code; make model, 2026-12-22 21:41 UTC (runs/model.md)
+Over 30 mismatch samples at each corner the cumulative step levels of the extracted core stay 1.16
+to 1.36% from sin(k pi/8) against a limit of 5% (signoff sim of the steps bench at the four
+corners, 2026-12-23 09:21 to 09:42 UTC).
+
+.. list-table:: Model against the extracted core at the model's code; make model, 2026-12-23 07:40 UTC (runs/model.md)
    :header-rows: 1
 
    * - Figure
@@ -175,40 +199,40 @@ against a limit of 5% (steps bench, 14:41 UTC).
      - ff_cold
    * - Code
      -
-     - 7
+     - 8
+     - 12
      - 11
-     - 11
-     - 3
+     - 4
    * - Model THD (dBc)
      -
-     - -53.40
-     - -62.13
-     - -55.27
-     - -48.45
+     - -54.48
+     - -60.57
+     - -54.93
+     - -49.41
    * - Transistor THD (dBc)
      -
-     - -54.42
-     - -61.80
-     - -55.95
-     - -49.91
+     - -55.92
+     - -60.89
+     - -55.42
+     - -51.82
    * - Agreement (dB)
      - at most 3
-     - 1.02
-     - 0.33
-     - 0.68
-     - 1.46
+     - 1.44
+     - 0.32
+     - 0.49
+     - 2.41
    * - Model amplitude (dB re 200 mVpp)
      -
-     - -0.011
-     - -0.407
-     - -0.035
-     - -0.441
+     - -0.026
+     - -0.272
+     - -0.115
+     - -0.072
    * - Transistor amplitude (dB re 200 mVpp)
      -
-     - +0.039
-     - -0.285
-     - +0.083
-     - -0.379
+     - -0.134
+     - -0.133
+     - +0.033
+     - -0.316
 
 The sequencer's own figures come from its Icarus bench and its flow (signoff sim of the logic bench,
 2026-12-22 15:33 UTC, and of the flow bench, 17:05 UTC), and from the reset bench, which runs the
@@ -258,8 +282,9 @@ integer from 0 to 15 and the amplitude a positive number in any unit. A code may
 program prints ``code = N``, ``measurements = M`` and each measured amplitude, and it exits with
 status 2 and a message that names the line for a malformed file or a missing code. In the tone
 bench the same search drives whole-circuit transients on the schematic core. At tt it measures
-codes 8, 3, 11, 6, 9 and 7 (runs/tone_tt.md, about 20 minutes with ``make tone``, which shows each
-measurement as it finishes).
+codes 8, 3, 11, 6, 9 and 7 and chooses code 8 (runs/tone_tt.md, signoff sim of the tone bench,
+2026-12-23 07:34 UTC). Each measurement took 4.4 to 5.7 CPU minutes there, so ``make tone`` takes
+about 40 minutes. It shows each measurement as it finishes.
 
 Error and noise model
 ---------------------
@@ -278,33 +303,39 @@ at a code and reference.
 
 The model bench takes every parameter from block simulations at the corner and runs one
 whole-circuit transient at the code of the model's amplitude peak. The clocked steps, the fold
-stages, the held full scale and the noise are simulated at that code. At the slow corners the fold
-stages give most of the third harmonic. Their common gates run in weak inversion, so the fold nodes
-swing by about 28 mV at the tone and their capacitance draws a current that is both distorted and
-in quadrature. The clocked steps give the second and fifth harmonics.
+stages, the held full scale and the noise are simulated at that code. The unit's cubic follows its
+tail current. At the model's code its a3/a1 is -0.82 /V^2 at ss_hot and -4.36 /V^2 at ff_cold (HD3
+at 112 mV peak of -51.8 and -37.3 dB), and the model's third harmonic is -60.68 and -49.41 dBc
+there against -60.91 and -51.83 dBc of the transistors (runs/model.md, make model, 2026-12-23
+07:40 UTC).
 
 Amplitude sweep
 ~~~~~~~~~~~~~~~
 
 ``make sweep`` runs the model at each corner's model code with the reference pair scaled for tones
 of 25 to 400 mVpp, and puts whole-circuit transients of the extracted core beside it at the
-references of 50, 200 and 400 mVpp (runs/sweep.md and runs/sweep.csv, 2026-12-22 21:45 UTC, on
-the parameters of make model at 21:41 UTC). At 200 mVpp the two agree within 1.5 dB at every
-corner, and at the largest reference within 2.0 dB wherever the tone survives. At 50 mVpp the
-transistors show -63.0 to -66.3 dBc against -67.1 to -69.5 dBc in the model, so a distortion
-floor that does not fall with the signal is not all in the model. The tone compresses above about
-300 mVpp, and no corner reaches 400 mVpp. At ss_cold the reference for 400 mVpp drives the
-biquad out of its tone in both, with a spur near 15 MHz above the harmonics (transistors 320.58
-mVpp, THD -28.56 dBc, SFDR 18.31 dB).
+references of 50, 200, 300 and 400 mVpp (runs/sweep.md and runs/sweep.csv, 2026-12-23 09:08 UTC,
+on the parameters of make model at 07:30 to 07:34 UTC). At 200 mVpp the two agree within 2.5 dB at
+every corner. At 50 mVpp the transistors show -64.1 to -67.4 dBc against -68.3 to -69.8 dBc in the
+model, so a distortion floor that does not fall with the signal is not all in the model.
+
+The largest amplitude is 300 mVpp at tt, ss_hot and ff_cold, where every bin off the tone's
+multiples stays below -60 dBc (-66.9, -69.1 and -72.4 dBc), and 200 mVpp at ss_cold. At ss_cold
+the 300 mVpp tone is still settling in the bench's window from 650 ns, where its sidebands at 15
+and 25 MHz reach -45.8 dBc. A longer record of the same run falls below -60 dBc from 1 us and to
+-78.1 dBc from 1.25 us (a scratch run of the sweep's transient to 1.45 us, 2026-12-23 09:50 UTC),
+so the tone settles there, about twice as slowly as the bench allows. At 400 mVpp the tone breaks up there (transistors
+327.35 mVpp with a 15 MHz spur at -22.89 dBc, the model 69.40 mVpp), and the tone compresses at
+every corner.
 
 Step-error Monte Carlo
 ~~~~~~~~~~~~~~~~~~~~~~
 
 ``make montecarlo`` draws 1,000 sets of held-state deviations at each corner from the covariance of
 the steps bench's 30 mismatch samples and runs the model on each at the model's code, with the code
-held (runs/montecarlo.md, 2026-12-22 21:45 UTC, on the parameters of make model at 21:41 UTC).
-Nearly all of the spread is an offset common to every state, about 460 nA, which moves only the
-output's dc level. The steps' shape varies far less, so THD and SFDR hardly move.
+held (runs/montecarlo.md, 2026-12-23 09:42 UTC, on the parameters of make model at 07:30 to 07:34
+UTC). Nearly all of the spread is an offset common to every state, 302 to 373 nA sigma, which moves
+only the output's dc level. The steps' shape varies far less, so THD and SFDR hardly move.
 
 .. list-table:: Model over 1,000 mismatch draws of the step currents, at the model's code
    :header-rows: 1
@@ -315,20 +346,20 @@ output's dc level. The steps' shape varies far less, so THD and SFDR hardly move
      - ss_cold
      - ff_cold
    * - Amplitude, nominal and sigma (dB)
-     - -0.011, 0.066
-     - -0.407, 0.041
-     - -0.035, 0.072
-     - -0.441, 0.072
+     - -0.026, 0.069
+     - -0.272, 0.041
+     - -0.115, 0.066
+     - -0.072, 0.082
    * - THD, nominal and worst (dBc)
-     - -53.40, -52.71
-     - -62.13, -61.05
-     - -55.27, -54.66
-     - -48.45, -47.55
+     - -54.48, -53.96
+     - -60.57, -60.35
+     - -54.93, -54.49
+     - -49.41, -48.66
    * - Draws within 0.5 dB of 200 mVpp
      - 1,000
-     - 986
      - 1,000
-     - 763
+     - 1,000
+     - 1,000
 
 The amplitude figures are at one code for every draw. On silicon the trim program searches each die,
 so a die whose step currents move its amplitude picks another code.
@@ -351,16 +382,22 @@ transconductance, and the buffer gain, so Q must hold its value at every corner'
 At 1.14 V the stack over and under each integrator node is the binding constraint, and the noise of
 the fold stage that closes each node is the binding cost. The fold branch must carry more than the
 peak current into the integrating capacitor, about 17 uA at the slow corners, so the fold devices
-cannot be made quiet by starving them, and the capacitance is held at about 1.5 pF per side.
+cannot be made quiet by starving them, and the capacitance is held at about 1.5 pF per side. Under
+each integrator node the cascode and the pull-down need about 0.375 V at 105 C against a trough of
+0.35 V, and a resistor in place of the pull-down costs the integrator gain, so the pull-downs sit
+in weak inversion. Over the node the fold node has about 70 mV to share between the common gates'
+vdsat and the pairs' drains at fast PMOS and 105 C, less than the signal swing.
 
 The design aims are closed in one table, at each corner's trimmed code and at the crossings. The
 integrator gain is Gm over each node's loss conductance at 1 kHz, and the margin is the least
 vds - vdsat of any device other than switches, logic and replicas over 200 ns of a whole-circuit
 transient, signal peaks included. The aims are an integrator gain of at least 200, Q within 4% of
-5, both common modes within 15 mV of vcm, the amplitude peak inside codes 2 to 13 and a margin of
-50 mV.
+5, both common modes within 15 mV of vcm, the amplitude peak inside codes 2 to 13, a margin of 50
+mV, SFDR after trim of at least 55 dB, THD after trim of at most -55 dBc at tt, and noise of at most
+380 uVrms. At a crossing where the tone bench's search on the schematic chose another code than the
+ac record, the table gives both.
 
-.. list-table:: Design table (schematic; ac, op, crossings and noise records of 2026-12-22, the op and crossings records at a 57.2 mV reference pair; THD from .ci/run of 2026-12-22 08:24 UTC, extracted core)
+.. list-table:: Design table. Gain, Q and common mode from the ac record (corners, make ac, 2026-12-23 08:42 UTC) and the crossings record (make crossings, 09:08 UTC), schematic; margin from the op record (make op, 09:15 UTC) and the crossings record; THD, SFDR and amplitude after trim on the extracted core from the tone bench (corners, signoff sim, 07:34 UTC) and the crossings record; noise from make noise, 2026-12-23 09:24 UTC, schematic
    :header-rows: 1
 
    * - Corner (code)
@@ -368,80 +405,117 @@ transient, signal peaks included. The aims are an integrator gain of at least 20
      - Q (error)
      - x / y common mode (mV)
      - Least margin (mV), devices under 50 mV
-     - THD after trim (dBc), margin (dB)
+     - THD (dBc), SFDR (dB) after trim
+     - Amplitude after trim (dB)
      - Noise (uVrms)
-   * - tt (7)
-     - 427 / 276
-     - 4.78 (-4.4%)
-     - -7.0 / -1.4
-     - 27.8 (unit pairs), 51
-     - -54.42, 9.4
-     - 404.5
+   * - tt (8)
+     - 462 / 294
+     - 5.035 (+0.7%)
+     - +0.9 / +1.0
+     - 37.4 (fold pull-downs), 13
+     - -55.92, 55.93
+     - -0.13
+     - 403.5
    * - ss_hot (12)
-     - 323 / 214
-     - 4.80 (-4.1%)
-     - -4.7 / -0.1
-     - 7.6 (fold common gates), 118
-     - -61.43, 21.4
-     - 436.3
+     - 335 / 220
+     - 4.991 (-0.2%)
+     - +1.3 / +1.6
+     - 7.8 (fold pull-downs), 130
+     - -60.89, 60.91
+     - -0.13
+     - 435.3
    * - ss_cold (11)
-     - 671 / 339
-     - 4.72 (-5.7%)
-     - -5.2 / +3.2
-     - 37.2 (buffer sources), 2
-     - -55.95, 15.9
-     - 365.9
-   * - ff_cold (3)
-     - 401 / 278
-     - 4.76 (-4.7%)
-     - -7.5 / -2.6
-     - 13.3 (unit pairs), 65
-     - -50.82, 10.8
-     - 406.8
-   * - ss, 0 C, 1.14 V, fast passives (5)
-     - 450 / 295
-     - 5.04 (+0.8%)
-     - -2.5 / +4.8
-     - 37.2 (buffer sources), 2
+     - 611 / 345
+     - 5.013 (+0.3%)
+     - +1.0 / +1.2
+     - 40.1 (fold pull-downs), 5
+     - -55.42, 55.45
+     - +0.03
+     - 371.8
+   * - ff_cold (4)
+     - 499 / 304
+     - 5.017 (+0.3%)
+     - +0.4 / +0.6
+     - 9.8 (unit pairs), 57
+     - -51.82, 51.83
+     - -0.32
+     - 404.6
+   * - ss, 0 C, 1.14 V, fast passives (5, tone 6)
+     - 422 / 300
+     - 5.176 (+3.5%)
+     - +1.2 / +1.4
+     - 34.3 (fold pull-downs), 11
+     - -50.73, 50.74
+     - +0.17
      - not run
+   * - ff, 105 C, 1.14 V, slow passives (12)
+     - 345 / 198
+     - 4.893 (-2.1%)
+     - +0.8 / +0.8
+     - -34.5 (pull-down bias diode), 75
+     - -59.24, 59.26
+     - -0.35
      - not run
-   * - ff, 105 C, 1.14 V, slow passives (13)
-     - 39 / 48
-     - 5.08 (+1.7%)
-     - +22.6 / +14.3
-     - -110.7 (returns), 75
+   * - ss, 105 C, 1.14 V, fast passives (6, tone 7)
+     - 240 / 187
+     - 5.181 (+3.6%)
+     - +1.6 / +1.8
+     - 0.0 (fold pull-downs), 67
+     - -57.32, 57.34
+     - +0.12
      - not run
+   * - tt, slow passives (11)
+     - 545 / 311
+     - 4.890 (-2.2%)
+     - +0.9 / +1.0
+     - 40.0 (fold pull-downs), 9
+     - -57.88, 57.91
+     - -0.32
      - not run
-   * - ss, 105 C, 1.14 V, fast passives (6)
-     - 254 / 192
-     - 5.19 (+3.7%)
-     - -9.5 / -2.8
-     - 5.4 (fold common gates), 74
+   * - tt, fast passives (5)
+     - 395 / 276
+     - 5.116 (+2.3%)
+     - +0.9 / +1.1
+     - 33.3 (fold common gates), 33
+     - -53.15, 53.16
+     - -0.15
      - not run
+   * - sf, 105 C, 1.14 V (9)
+     - 263 / 186
+     - 5.145 (+2.9%)
+     - +1.6 / +1.7
+     - -12.4 (unit pairs), 70
+     - -57.98, 57.99
+     - +0.05
      - not run
-   * - tt, slow passives (10)
-     - 488 / 291
-     - 4.57 (-8.6%)
-     - -5.1 / -0.4
-     - 32.7 (fold common gates), 46
-     - not run
-     - not run
-   * - tt, fast passives (4)
-     - 365 / 257
-     - 4.90 (-2.0%)
-     - -7.3 / -1.5
-     - 22.2 (unit pairs), 54
-     - not run
+   * - fs, 105 C, 1.14 V (9)
+     - 318 / 219
+     - 5.011 (+0.2%)
+     - +0.6 / +0.9
+     - -17.9 (pull-down bias diode), 72
+     - -59.49, 59.50
+     - -0.19
      - not run
 
-The integrator gain and common mode meet their aims at the four corners. Q sits 4.1 to 5.7% low on
-the schematic, whose time-variant transconductor carries no wire load; the extracted core adds 41
-and 36 fF at the fold nodes of x, and its trimmed tone is about 0.4 dB (5%) above the schematic's
-at the same code, which puts Q near 5 (tone bench). Two crossings miss: with fast transistors hot
-at 1.14 V and slow passives the trim reaches code 13, the degenerated returns drop 0.38 V and leave
-saturation with the common gates, and the integrator gain falls to 39, and with typical transistors
-and slow passives the series resistors' lead grows with R C and Q falls a further 4%. The 50 mV
-margin is met only at ss_cold. These stand in signoff/pending.
+Q, the common modes and the amplitude meet their aims at every corner and crossing, and Q rises
+monotonically with the code at each. Every amplitude peak lies inside codes 2 to 13 (ac record,
+crossings record), and the trim search lands within 0.5 dB of its peak in at most six
+measurements on every corner's ac curve with f0 shifted by up to 7% either way, except at ss_hot
+shifted down by 7%, where the peak moves to code 15 (tests/test_trim_shift.py). The integrator gain
+of y falls to 186 to 198 at the three hot crossings with fast PMOS or fast passives. The returns'
+rppd drops 0.198 V at ss_hot and 0.217 V with fast transistors hot and slow passives at code 15
+(op record). Unit HD3 at 112 mV peak is -37.2 dB at ff_cold's trimmed code against an aim of -45
+dB (gm record), and SFDR is lowest where the unit's HD3 is worst, at ff_cold and at the two
+crossings with fast passives and low codes (HD3 -36.5 and -39.1 dB, crossings record).
+These, the margin and the noise stand in signoff/pending.
+
+With 2.55 uA of extra sink or source at every pull-down, 3.3 sigma of the spread measured at
+ss_hot code 14, both common modes stay within 15 mV of vcm at every corner and code, and the
+common-mode loops keep 65.9 degrees of phase margin or more (cmfb bench at every corner,
+2026-12-23 09:03 to 11:16 UTC). At ss_hot that run read code 14 with extra sink a whole turn
+high, and the bench now takes the crossing's phase into -360 to 0 degrees (design failures). The macro draws 0.851 mW at
+tt from both supplies (power-up bench, 2026-12-23 09:03 UTC). Of the 652.1 uA from vdda the buffer
+takes 174.3 uA, the units 147.6 uA, the bias 122.9 uA and the fold stages 105.4 uA (op record).
 
 The filter
 ~~~~~~~~~~
@@ -515,38 +589,50 @@ schematic (signoff/locsine_tvt.toml).
 Not met
 -------
 
-One row of the specification is open. The output noise is 404.5 to 436.3 uVrms against 400 at
-three corners after three recorded circuits. The fold pull-downs give 28 to 34% of the noise power
-and must carry the fold branch above the peak integrating current, and the capacitance is held at
-about 1.5 pF per side. The design aims still open are listed above under the design table: Q of the schematic
-4.1 to 5.7% under 5, devices under 50 mV of margin at the signal peaks, two crossings, and the
-power-up tone up to 0.6 dB above its settled value while the phase-lead gates recover.
+One row of the specification is open. The output noise is 403.5, 435.3 and 404.6 uVrms at tt,
+ss_hot and ff_cold against 400 (make noise, 2026-12-23 09:24 UTC), after three circuits and three
+recorded attempts of the second revision (design failures). The fold pull-downs give 28 to 33% of
+the noise power. They must carry the fold branch above the peak integrating current, they sit in
+weak inversion under their cascodes for headroom at 105 C, and an rppd in their place costs the
+integrator gain, while the capacitance is held at about 1.5 pF per side.
+
+Design aims that stay open, each with its figure in signoff/pending and in the design table:
+
+* Devices under 50 mV beyond vdsat at the signal peaks at every corner and crossing.
+* Unit HD3 at 112 mV peak of -37.2 dB at ff_cold against -45 dB, and with it SFDR of 51.83 dB at
+  ff_cold against 55 dB.
+* y's integrator gain of 186 to 198 at three hot crossings against 200.
+* The returns' drop of 0.217 V at code 15 with fast transistors hot and slow passives against 0.2 V.
+* The tone at 300 mVpp at ss_cold, whose sidebands reach -45.8 dBc against -60 dBc in the
+  bench's window, because it settles only after about 1 us.
+* The power-up tone, which still rises by about 5% between 600 and 900 ns at tt while the
+  phase-lead gates settle.
 
 Plots
 -----
 
 .. image:: tone_spectrum.png
 
-Trimmed tone at tt with the extracted core, code 7, 4 periods from 650 ns (runs/tone_tt.md and
-runs/tone_spectrum_tt.csv, make tone, 2026-12-22 14:32 UTC).
+Trimmed tone at tt with the extracted core, code 8, 4 periods from 650 ns (runs/tone_tt.md and
+runs/tone_spectrum_tt.csv, signoff sim of the tone bench, 2026-12-23 07:34 UTC).
 
 .. image:: amplitude_code.png
 
 Tone amplitude against code at each corner, estimated from the ac response of the schematic with
-every input unit on (runs/ac.md, 14:25 UTC), with the trim search's transient measurements of the
-schematic core marked at each corner (runs/tone_tt.md, make tone, 14:32 UTC; runs/tone_ss_hot.md,
-tone_ss_cold.md and tone_ff_cold.md, signoff sim of the tone bench at those corners, 19:34 and 19:35
-UTC). The ac estimate sits about 0.5 dB under the transient.
+every input unit on (runs/ac.md, make ac, 2026-12-23 08:42 UTC), with the trim search's transient
+measurements of the schematic core marked at each corner (runs/tone_CORNER.md, signoff sim of the
+tone bench at the four corners, 07:34 UTC). The ac estimate sits up to about 0.5 dB under the
+transient.
 
 .. image:: f0_q_code.png
 
-f0 and Q against code at each corner, schematic (runs/ac.md, 14:25 UTC). The band marks Q within
-4% of 5.
+f0 and Q against code at each corner, schematic (runs/ac.md, make ac, 2026-12-23 08:42 UTC). The
+band marks Q within 4% of 5.
 
 .. image:: noise_density.png
 
 Differential output noise density at each corner's code, .noise estimate with the clock stopped
-(runs/noise_density.csv, make noise, 14:27 UTC).
+(runs/noise_density.csv, make noise, 2026-12-23 09:24 UTC).
 
 .. image:: tvt_layout.png
 
@@ -555,7 +641,7 @@ The drawn time-variant transconductor (make layout-png).
 .. image:: thd_amplitude.png
 
 THD against the tone's amplitude at each corner's model code, from the model, with the transistor
-points of the extracted core (runs/sweep.csv, make sweep, 2026-12-22 21:45 UTC). A cross marks a
+points of the extracted core (runs/sweep.csv, make sweep, 2026-12-23 09:08 UTC). A cross marks a
 model point whose largest spur is above the tone.
 
 The curves are made by ``make plots`` from the records in runs/.

@@ -304,3 +304,83 @@ asserted in the negative half (signoff sim of the reset bench at the four corner
 UTC). Reset clears the polarity and the level together, and the inverted level inside each nor2b
 lags the polarity's fall. An off switch has its channel at vrefn or above, so its gate-source
 voltage stays under -0.13 V and it does not conduct. The logic bench now excuses only those bits.
+
+Headroom at the signal peaks
+----------------------------
+
+The aim of 50 mV beyond vdsat for every device at the signal peaks through code 15 was tried three
+ways in this revision. Eight times wider tails and four times wider pairs brought the unit's tail and
+pair margins together to 87 mV at 7.4 uA a side with the fold node at 0.623 V, against 100 mV
+needed (scratch unit sweeps, 2026-12-23 03:40 UTC). Under the integrator node, cascode and pull-down
+need two vdsat floors of 0.137 V and two margins, 0.375 V, against a trough of 0.35 V at 105 C, so
+the cascode bias was moved to a supply tap that splits the room evenly (04:03 UTC), which leaves
+each about 25 mV. Over the node, the fold-node bias was set three times (0.61 to 0.65 V, 0.69 V at
+code 13, and near 0.6 V), and at fast PMOS and 105 C the 70 mV between the common gates' vdsat and
+the pairs' drains is less than the signal swing whatever the split (design failure above). The op
+record of the revision has 13, 130, 5 and 57 devices under 50 mV at tt, ss_hot, ss_cold and ff_cold
+(2026-12-23 07:13 UTC), so the aim stays open with these figures.
+
+Power-up creep of the phase lead
+--------------------------------
+
+The power-up bench's tone at code 8 kept rising for a microsecond after the ramp because the
+phase-lead gates charged through long PMOS in triode. Three changes were tried. A diode from the
+supply now charges each gate within the ramp, and the fold-source and common-gate replicas run at 20
+and 10 uA so that they slew their gates back within 100 ns. The tone then starts 100 ns after the
+ramp, but it still rises from 196.4 to 206.3 mVpp between 600 and 900 ns at tt (power-up bench,
+2026-12-23 05:16 UTC), because the diode's current falls off as the gate nears its level. With the
+replicas' sink on the pull-down bias instead of iref the tone came only at 500 ns (05:08 UTC). A
+pull-down bias four times faster left the creep as it was, 181.8 to 191.7 mVpp at a 50.2 mV
+reference pair (07:11 UTC). The startup row is met (450.8 ns at tt), and the aim stays open with
+these figures.
+
+Integrator gain of y at the hot crossings
+-----------------------------------------
+
+The crossings record of the revision (make crossings, 2026-12-23 09:08 UTC) gives y an integrator
+gain of 198, 187 and 186 with fast transistors and slow passives, slow transistors and fast
+passives, and the kit's sf, all at 105 C and 1.14 V, against the aim of 200; the four corners give
+220 or more. Operating points at sf_hot code 9 against tt code 8 (scratch op runs, 09:25 UTC) put
+about 70% of y's loss conductance in the pull-down branch seen through its cascode, 1.21 against
+0.83 uS, because the cascode's gm/gds is only 22 and the pull-downs' gds rises from 23 to 29 uS hot.
+The common-gate branch doubles, 0.54 against 0.23 uS, as the unit pairs' gds at the fold node
+doubles at fast PMOS and 105 C. A longer cascode keeps its vdsat in weak inversion and raises its
+gm/gds, and three ac sweeps of the whole circuit at the corners and crossings tried it (scratch
+netlist copies, 09:30 to 09:50 UTC). Cascodes of 3 um at the same W/L, with their bias replica
+alike, gave y a gain of 229 to 238 at the hot crossings, but with less loss Q rose to +6.7% at
+ss_hot with fast passives. With the series resistors lengthened to 95 ohm as well, y's gain was 229
+or more everywhere and Q went from -4.0% (tt, slow passives) to +4.7% (ss, 0 C, fast passives). At
+2.25 um and 84 ohm y's gain was 208 to 256 at the hot crossings and Q -3.5% to +4.7%. The longer
+cascode takes the loss out of the node, and Q then follows the passives through the series
+resistors' lead further than the 4% band allows, so the aim stays open with the circuit's figures
+above.
+
+Return degeneration at code 15 with slow passives
+-------------------------------------------------
+
+The returns' rppd drops 0.198 V at ss_hot and 0.217 V with fast transistors at 105 C, 1.14 V and
+slow passives at code 15, against the aim of at most 0.2 V (op record, make op, 2026-12-23 09:15
+UTC). The drop is the resistor, largest with slow passives, times the return's current at code 15,
+and the return at y carries 60.5 uA at that crossing's trimmed code 12 against 55.3 uA at ss_hot's
+code 12 (scratch op runs, 09:25 UTC). A shorter rppd with a narrower channel, as the returns were
+sized for ss_hot, has not been tried at this crossing, and the aim stays open with these figures.
+
+Slow settling of a large tone at ss_cold
+----------------------------------------
+
+The sweep record (make sweep, 2026-12-23 09:08 UTC) lists ss_cold at 300 mVpp with a bin off the
+tone's multiples at -45.80 dBc against the aim of -60 dBc below the largest amplitude. The same
+transient run on to 1.45 us (scratch run, 09:50 UTC) shows the tone overshooting to 313.4 mVpp near
+450 ns and settling to 305.6 mVpp; the sidebands fall below -60 dBc from 1 us and to -78.1 dBc from
+1.25 us. At 200 mVpp the tone has settled by 650 ns. The slow part has not been found, so the
+datasheet states 200 mVpp as the largest amplitude at ss_cold and the aim stays open.
+
+Phase margin read a whole turn high
+-----------------------------------
+
+The cmfb bench at ss_hot (signoff sim, 2026-12-23 10:50 to 11:16 UTC) stopped at code 14 with 2.55
+uA of extra sink, where y's loop phase at the crossing read +245.9 degrees, a margin of 425.9. cph
+unwraps the phase point by point, and it added a whole turn where the phase swings fast below the
+crossing. The bench now takes the crossing's phase into -360 to 0 degrees, so a lag past -180 still
+gives a negative margin. The same point then gives 65.9 degrees (a rerun of that code and offset
+alone, 11:20 UTC), between the 66.9 and 67.5 degrees of the other two offsets.

@@ -19,38 +19,40 @@ SystemVerilog synthesised to the kit's standard cells.
 
 ## Results
 
-The sign-off figures are from `.ci/run` on a clean clone (`signoff run signoff/locsine.toml`),
-2026-12-22 07:18 to 08:24 UTC, on the netlists of this revision. The time-variant transconductor is drawn (`layout/tvt.tcl`), and its extracted netlist
-stands in the whole circuit in every bench of that run except the trim search, which runs on the
-schematic as it will on silicon, and the noise estimate, which the specification takes from the
-schematic. Every other block is its schematic. Corners: tt (1.2 V, 27 C), ss_hot (1.14 V, 105 C),
-ss_cold (1.14 V, 0 C), ff_cold (1.26 V, 0 C).
+The tone figures are from `signoff sim signoff/locsine.toml tone` at the four corners
+(2026-12-23 07:34 UTC, `runs/tone_CORNER.md`), on the netlists of this revision. The time-variant
+transconductor is drawn (`layout/tvt.tcl`), and its extracted netlist stands in the whole circuit
+in every bench except the trim search, which runs on the schematic as it will on silicon, and the
+noise estimate, which the specification takes from the schematic. Every other block is its
+schematic. Corners: tt (1.2 V, 27 C), ss_hot (1.14 V, 105 C), ss_cold (1.14 V, 0 C), ff_cold
+(1.26 V, 0 C). The datasheet names the run of every other row.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | Netlist | Status |
 |---|---|---|---|---|---|---|---|
-| THD after trim (dBc) | at most -45 tt, -40 | -54.42 | -61.43 | -55.95 | -50.82 | extracted core | met |
-| amplitude after trim (dB re 200 mVpp) | within 0.5 | +0.04 | -0.03 | +0.08 | +0.06 | extracted core | met |
-| trim code chosen, measurements | at most 6 | 7, 6 | 12, 6 | 11, 6 | 4, 6 | schematic search | met |
-| amplitude and THD at that code (dB, dBc) | | -0.35, -56.13 | -0.43, -64.16 | -0.39, -57.75 | -0.35, -52.49 | schematic | printed |
-| SFDR after trim (dB) | stretch, at least 50 | 54.42 | 61.53 | 55.98 | 50.83 | extracted core | printed |
-| output noise, 10 kHz to 200 MHz (uVrms) | at most 400 | 412.8 | **444.9** | 373.3 | 415.0 | schematic | open |
-| CM loop phase margin (deg) | at least 55 | 77.5 to 80.3 over the corners | | | | extracted core | met |
-| mismatch, 10 samples at tt (runs/mismatch.md) | | amplitude -0.04 to +0.10 dB, THD -53.95 to -55.20 dBc, codes 7 and 8 | | | | extracted core | printed |
-| model THD against transistors (dB) | at most 3 | 1.02 | 0.33 | 0.68 | 1.46 | model, extracted core | met |
+| THD after trim (dBc) | at most -45 tt, -40 | -55.92 | -60.89 | -55.42 | -51.82 | extracted core | met |
+| amplitude after trim (dB re 200 mVpp) | within 0.5 | -0.13 | -0.13 | +0.03 | -0.32 | extracted core | met |
+| amplitude before trim, code 8 (dB) | | -0.52 | -6.40 | -4.64 | -4.90 | schematic | printed |
+| trim code chosen, measurements | at most 6 | 8, 6 | 12, 6 | 11, 6 | 4, 6 | schematic search | met |
+| SFDR after trim (dB) | stretch, at least 50 | 55.93 | 60.91 | 55.45 | 51.83 | extracted core | met |
+| output noise, 10 kHz to 200 MHz (uVrms) | at most 400 | **403.5** | **435.3** | 371.8 | **404.6** | schematic | open |
+| tone at code 8 after power-up (mVpp), SINAD (dB) | 178 to 224 at tt, at least 30 | 190.11, 44.54 | 96.59, 47.42 | 118.28, 45.86 | 114.81, 54.38 | extracted core | met |
+| power-up to within 1 dB (ns) | at most 1000 | 450.8 | 300.8 | 350.8 | 250.8 | extracted core | met |
+| power, both supplies (mW) | at most 2.5 at tt | 0.851 | 0.929 | 0.700 | 0.882 | extracted core | met |
+| CM loop phase margin, least over codes and sink offsets (deg) | at least 55 | 72.3 | 65.9 | 71.5 | 71.4 | extracted core | met |
+| step levels over 30 mismatch samples (%) | at most 5 | 1.17 to 1.35 | 1.19 to 1.34 | 1.16 to 1.36 | 1.16 to 1.36 | extracted core | met |
+| mismatch, 10 samples at tt (runs/mismatch.md, make mismatch, 2026-12-23 09:08 UTC) | | amplitude -0.21 to -0.04 dB, THD -56.15 to -55.24 dBc, code 8 in every sample | | | | extracted core | printed |
+| model THD against transistors (dB) | at most 3 | 1.44 | 0.32 | 0.49 | 2.41 | model, extracted core | met |
 | sequencer bench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | | RTL and kit cells | met |
 | sequencer reset entry, largest excursion of an off switch control (mV) | at most 500 | 239.5 | 200.6 | 199.0 | 225.8 | kit cells in SPICE | met |
 | sequencer setup, hold slack (ns), route violations | at least 0, 0 | 0.128, 0.191, 0 | | | | routed, slow and fast Liberty | met |
 
-The model row comes from `make model` (the model bench at every corner, 2026-12-22 21:41 UTC,
-`runs/model.md`), and the sequencer rows from `signoff sim` runs of the logic and flow benches on
-2026-12-22 and of the reset bench on 2026-12-23, which the datasheet names one by one.
-
 The noise figure is an estimate from .noise with the clock stopped and the sequencer held at
-level 4, at the code of largest gain at 20 MHz; `runs/noise.md` splits it by device role. The tone
-figures come from 4 whole periods after 650 ns, eight time constants of the biquad.
-`signoff/pending` holds every open row with its reason, and `signoff/locsine_tvt.toml` signs off the
-drawn core on its own (DRC, LVS, capacitance extraction and the step levels over 30 mismatch
-samples).
+level 4, at the code of largest gain at 20 MHz (`make noise`, 2026-12-23 09:24 UTC); `runs/noise.md`
+splits it by device role. The tone figures come from 4 whole periods after 650 ns, eight time
+constants of the biquad. The largest amplitude is 300 mVpp (datasheet, amplitude sweep).
+`signoff/pending` holds every open row and aim with its best figure, and `signoff/locsine_tvt.toml`
+signs off the drawn core on its own (DRC, LVS, capacitance extraction and the step levels over 30
+mismatch samples).
 
 ## Tools and set-up
 
@@ -64,14 +66,15 @@ Two commands do all the set-up:
 
 | Command | What it does |
 |---|---|
-| `make tone` | builds the sequencer and runs the tone bench at the typical corner (or `CORNER=ss_hot` and so on): the trim search, then THD and amplitude at the chosen code. It takes about 20 minutes, shows each measurement as it finishes, and records the run in `runs/tone_CORNER.md` |
+| `make tone` | builds the sequencer and runs the tone bench at the typical corner (or `CORNER=ss_hot` and so on): the trim search, then THD and amplitude at the chosen code. It takes about 40 minutes, shows each measurement as it finishes, and records the run in `runs/tone_CORNER.md` |
 | `make test` | the test command: builds everything from source, runs the Python tests, then `signoff run` on every configuration in `signoff/`, and prints `signoff/pending` |
 
 Benches that no row locks write their records to `runs/`, each with the command and date that made
 it: `make ac` (f0, Q, tone gain, integrator gain and common mode at every code and corner), `make gm`
-(the unit transconductor), `make op` (least margin of every device over a whole-circuit transient),
-`make crossings` (the shortest block benches at the crossings of transistor, passive and supply
-corners), `make noise` (the noise split by device role) and `make mismatch` (the tone bench at tt
+(the unit transconductor), `make op` (least margin of every device over a whole-circuit transient,
+the current of each block at tt and the returns' drop at code 15), `make crossings` (ac, gm and op
+at the crossings of transistor, passive and supply corners, and the tone bench's trim search and
+trimmed tone at each, 30 minutes with `LOCSINE_WORKERS=7`), `make noise` (the noise split by device role) and `make mismatch` (the tone bench at tt
 over 10 fixed-seed mismatch samples, each with its own trim). `make layout` draws the time-variant
 transconductor with Magic into `build/layout/`, and `make layout-png` draws its picture. `make flow`
 places and routes the sequencer with the kit's OpenROAD flow in `build/flow/` and prints its worst
@@ -79,9 +82,10 @@ setup and hold slack over the slow and fast Liberty corners and its detailed-rou
 figures of the flow bench. `make logic` runs the sequencer's self-checking bench in Icarus on the RTL
 and on the kit-cell netlist. `make model` runs the model bench at every corner (about 15 minutes, with
 the four corners at once and two ngspice runs each) and records the model's agreement with the transistors in `runs/model.md`; `make sweep`
-and `make montecarlo` run the model on its parameters, against the reference with three transistor
+and `make montecarlo` run the model on its parameters, against the reference with four transistor
 points at each corner and over 1,000 draws of the steps bench's mismatch spread. `make plots` draws
-the datasheet's curves in `doc/` from the records in `runs/`.
+the datasheet's curves in `doc/` from the records in `runs/`. `LOCSINE_WORKERS` sets how many one-thread ngspice runs
+`make ac`, `gm`, `op`, `crossings` and `sweep` start at once (3 unless given).
 
 ## Contents
 

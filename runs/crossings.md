@@ -1,6 +1,6 @@
 # crossings
 
-Made by `python3 benches/blocks.py crossings` (make crossings) on 2026-12-22 06:39 UTC.
+Made by `python3 benches/blocks.py crossings` (make crossings) on 2026-12-23 09:08 UTC.
 
 The shortest block benches at the crossings that the ranges allow: slow transistors cold with
 fast passives, fast transistors hot at 1.14 V with slow passives, slow transistors hot with fast
@@ -11,310 +11,426 @@ passives, and typical transistors with slow and with fast passives. Schematic.
 
 | corner | trimmed code | inside 2 to 13 | f0 (MHz) | Q | Q error (%) | tone gain | buffer gain | gain x | gain y | x cm (mV) | y cm (mV) |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| ss_cold_fastpassives | 5 | yes | 20.05 | 5.038 | +0.8 | 1.782 | 0.948 | 450 | 295 | -2.5 | +4.8 |
-| ff_hot_slowpassives | 13 | yes | 20.50 | 5.084 | +1.7 | 1.810 | 0.956 | 39 | 48 | +22.6 | +14.3 |
-| ss_hot_fastpassives | 6 | yes | 20.24 | 5.187 | +3.7 | 1.861 | 0.948 | 254 | 192 | -9.5 | -2.8 |
-| tt_slowpassives | 10 | yes | 20.23 | 4.572 | -8.6 | 1.668 | 0.957 | 488 | 291 | -5.1 | -0.4 |
-| tt_fastpassives | 4 | yes | 19.96 | 4.899 | -2.0 | 1.761 | 0.957 | 365 | 257 | -7.3 | -1.5 |
+| ss_cold_fastpassives | 5 | yes | 19.83 | 5.176 | +3.5 | 1.859 | 0.956 | 422 | 300 | +1.2 | +1.4 |
+| ff_hot_slowpassives | 12 | yes | 20.09 | 4.893 | -2.1 | 1.809 | 0.960 | 345 | 198 | +0.8 | +0.8 |
+| ss_hot_fastpassives | 6 | yes | 19.85 | 5.181 | +3.6 | 1.891 | 0.957 | 240 | 187 | +1.6 | +1.8 |
+| tt_slowpassives | 11 | yes | 20.40 | 4.890 | -2.2 | 1.776 | 0.961 | 545 | 311 | +0.9 | +1.0 |
+| tt_fastpassives | 5 | yes | 20.43 | 5.116 | +2.3 | 1.826 | 0.961 | 395 | 276 | +0.9 | +1.1 |
+| sf_hot | 9 | yes | 20.10 | 5.145 | +2.9 | 1.894 | 0.960 | 263 | 186 | +1.6 | +1.7 |
+| fs_hot | 9 | yes | 20.21 | 5.011 | +0.2 | 1.836 | 0.958 | 318 | 219 | +0.6 | +0.9 |
 
 ## gm
 
-| corner | trimmed code | tail (uA) | Gu (uS) | alpha | HD3 (dB) |
+| corner | trimmed code | side current (uA) | Gu (uS) | alpha | HD3 (dB) |
 |---|---|---|---|---|---|
-| ss_cold_fastpassives | 5 | 2.13 | 12.31 | 0.470 | -36.1 |
-| ff_hot_slowpassives | 13 | 6.55 | 15.08 | 0.386 | -49.0 |
-| ss_hot_fastpassives | 6 | 3.18 | 12.46 | 0.464 | -43.1 |
-| tt_slowpassives | 10 | 3.98 | 14.39 | 0.378 | -46.3 |
-| tt_fastpassives | 4 | 2.35 | 12.30 | 0.471 | -37.7 |
+| ss_cold_fastpassives | 5 | 2.20 | 12.45 | 0.463 | -36.5 |
+| ff_hot_slowpassives | 12 | 6.04 | 14.53 | 0.391 | -48.3 |
+| ss_hot_fastpassives | 6 | 3.24 | 12.53 | 0.459 | -43.4 |
+| tt_slowpassives | 11 | 4.37 | 14.84 | 0.362 | -47.8 |
+| tt_fastpassives | 5 | 2.63 | 12.91 | 0.455 | -39.1 |
+| sf_hot | 9 | 4.38 | 13.57 | 0.428 | -45.6 |
+| fs_hot | 9 | 4.36 | 13.77 | 0.408 | -47.5 |
 
 ## op
 
 ## ss_cold_fastpassives (code 5, 500 to 700 ns)
 
-2 of 178 devices below 50 mV.
+11 of 226 devices below 50 mV.
 
 | device | margin (mV) |
 |---|---|
-| xdut.xbuf.xmsn | 37.2 |
-| xdut.xbuf.xmsp | 37.2 |
-| xdut.xgc0.xmn | 52.8 |
-| xdut.xgc1.xmn | 52.8 |
-| xdut.xgc2.xmn | 52.8 |
+| xdut.xbias.xmc4 | -88.7 |
+| xdut.xfy.xmfn | 34.3 |
+| xdut.xfy.xmfp | 34.3 |
+| xdut.xfx.xmfp | 35.7 |
+| xdut.xfx.xmfn | 35.7 |
+| xdut.xfy.xmbn | 46.3 |
+| xdut.xfy.xmbp | 46.3 |
+| xdut.xfx.xmbp | 46.8 |
+| xdut.xfx.xmbn | 46.8 |
+| xdut.xfx.xmgp | 49.4 |
+| xdut.xfx.xmgn | 49.4 |
 
-## ff_hot_slowpassives (code 13, 500 to 700 ns)
+## ff_hot_slowpassives (code 12, 500 to 700 ns)
 
-75 of 178 devices below 50 mV.
+75 of 226 devices below 50 mV.
 
 | device | margin (mV) |
 |---|---|
-| xdut.xmryp | -110.7 |
-| xdut.xmryn | -110.6 |
-| xdut.xmrxp | -105.9 |
-| xdut.xmrxn | -105.9 |
-| xdut.xfx.xmgn | -96.5 |
-| xdut.xfx.xmgp | -96.5 |
-| xdut.xfy.xmgn | -91.9 |
-| xdut.xfy.xmgp | -91.8 |
-| xdut.xfx.xmfp | -37.7 |
-| xdut.xfx.xmfn | -37.7 |
-| xdut.xbias.xmn5 | -34.6 |
-| xdut.xcx.xmsa | -34.3 |
-| xdut.xfy.xmfp | -33.1 |
-| xdut.xfy.xmfn | -33.1 |
-| xdut.xcx.xma | -29.8 |
-| xdut.xbias.xmn6d | -27.0 |
-| xdut.xfx.xmbp | -24.0 |
-| xdut.xfx.xmbn | -24.0 |
-| xdut.xfy.xmbp | -22.6 |
-| xdut.xfy.xmbn | -22.6 |
-| xdut.xcy.xmsa | -16.1 |
-| xdut.xcy.xma | -14.2 |
-| xdut.xbias.xmn6c | 2.6 |
-| xdut.xcy.xmd | 24.7 |
-| xdut.xcx.xmd | 31.5 |
-| xdut.xgd0.xmn | 31.9 |
-| xdut.xgd1.xmn | 31.9 |
-| xdut.xgd2.xmn | 31.9 |
-| xdut.xgd3.xmn | 31.9 |
-| xdut.xgd4.xmn | 31.9 |
-| xdut.xgd5.xmn | 31.9 |
-| xdut.xgd6.xmn | 31.9 |
-| xdut.xgd7.xmn | 31.9 |
-| xdut.xgd8.xmn | 31.9 |
-| xdut.xgd9.xmn | 31.9 |
-| xdut.xgd0.xmp | 31.9 |
-| xdut.xgd1.xmp | 31.9 |
-| xdut.xgd2.xmp | 31.9 |
-| xdut.xgd3.xmp | 31.9 |
-| xdut.xgd4.xmp | 31.9 |
-| xdut.xgd5.xmp | 31.9 |
-| xdut.xgd6.xmp | 31.9 |
-| xdut.xgd7.xmp | 31.9 |
-| xdut.xgd8.xmp | 31.9 |
-| xdut.xgd9.xmp | 31.9 |
-| xdut.xcy.xms | 34.0 |
-| xdut.xtvt.xmn1 | 35.9 |
-| xdut.xtvt.xmp0 | 36.0 |
-| xdut.xtvt.xmn0 | 36.0 |
-| xdut.xtvt.xmp1 | 36.1 |
-| xdut.xtvt.xmn2 | 37.9 |
-| xdut.xtvt.xmp2 | 38.0 |
-| xdut.xcx.xms | 43.6 |
-| xdut.xgc0.xmp | 44.0 |
-| xdut.xgc1.xmp | 44.0 |
-| xdut.xgc2.xmp | 44.0 |
-| xdut.xgc3.xmp | 44.0 |
-| xdut.xgc4.xmp | 44.0 |
-| xdut.xgc5.xmp | 44.0 |
-| xdut.xgc6.xmp | 44.0 |
-| xdut.xgc7.xmp | 44.0 |
-| xdut.xgc8.xmp | 44.0 |
-| xdut.xgc9.xmp | 44.0 |
-| xdut.xgc0.xmn | 44.1 |
-| xdut.xgc1.xmn | 44.1 |
-| xdut.xgc2.xmn | 44.1 |
-| xdut.xgc3.xmn | 44.1 |
-| xdut.xgc4.xmn | 44.1 |
-| xdut.xgc5.xmn | 44.1 |
-| xdut.xgc6.xmn | 44.1 |
-| xdut.xgc7.xmn | 44.1 |
-| xdut.xgc8.xmn | 44.1 |
-| xdut.xgc9.xmn | 44.1 |
-| xdut.xtvt.xmp3 | 45.6 |
-| xdut.xtvt.xmn3 | 45.7 |
+| xdut.xbias.xmc4 | -36.4 |
+| xdut.xbias.xmn5 | -34.5 |
+| xdut.xgc0.xmp | -24.4 |
+| xdut.xgc1.xmp | -24.4 |
+| xdut.xgc2.xmp | -24.4 |
+| xdut.xgc3.xmp | -24.4 |
+| xdut.xgc4.xmp | -24.4 |
+| xdut.xgc5.xmp | -24.4 |
+| xdut.xgc6.xmp | -24.4 |
+| xdut.xgc7.xmp | -24.4 |
+| xdut.xgc8.xmp | -24.4 |
+| xdut.xgc9.xmp | -24.4 |
+| xdut.xgc0.xmn | -24.3 |
+| xdut.xgc1.xmn | -24.3 |
+| xdut.xgc2.xmn | -24.3 |
+| xdut.xgc3.xmn | -24.3 |
+| xdut.xgc4.xmn | -24.3 |
+| xdut.xgc5.xmn | -24.3 |
+| xdut.xgc6.xmn | -24.3 |
+| xdut.xgc7.xmn | -24.3 |
+| xdut.xgc8.xmn | -24.3 |
+| xdut.xgc9.xmn | -24.3 |
+| xdut.xgd0.xmn | -24.2 |
+| xdut.xgd1.xmn | -24.2 |
+| xdut.xgd2.xmn | -24.2 |
+| xdut.xgd3.xmn | -24.2 |
+| xdut.xgd4.xmn | -24.2 |
+| xdut.xgd5.xmn | -24.2 |
+| xdut.xgd6.xmn | -24.2 |
+| xdut.xgd7.xmn | -24.2 |
+| xdut.xgd8.xmn | -24.2 |
+| xdut.xgd9.xmn | -24.2 |
+| xdut.xgd0.xmp | -24.2 |
+| xdut.xgd1.xmp | -24.2 |
+| xdut.xgd2.xmp | -24.2 |
+| xdut.xgd3.xmp | -24.2 |
+| xdut.xgd4.xmp | -24.2 |
+| xdut.xgd5.xmp | -24.2 |
+| xdut.xgd6.xmp | -24.2 |
+| xdut.xgd7.xmp | -24.2 |
+| xdut.xgd8.xmp | -24.2 |
+| xdut.xgd9.xmp | -24.2 |
+| xdut.xfy.xmgp | -10.5 |
+| xdut.xfy.xmgn | -10.5 |
+| xdut.xfx.xmgn | -10.1 |
+| xdut.xfx.xmgp | -10.1 |
+| xdut.xgb0.xmn | -9.2 |
+| xdut.xgb1.xmn | -9.2 |
+| xdut.xgb0.xmp | -9.2 |
+| xdut.xgb1.xmp | -9.2 |
+| xdut.xtvt.xmn0 | -8.4 |
+| xdut.xtvt.xmp0 | -8.3 |
+| xdut.xtvt.xmn1 | -7.7 |
+| xdut.xtvt.xmp1 | -7.5 |
+| xdut.xtvt.xmn2 | -5.0 |
+| xdut.xtvt.xmp2 | -4.8 |
+| xdut.xtvt.xmp3 | 2.0 |
+| xdut.xtvt.xmn3 | 2.5 |
+| xdut.xbias.xmn6c | 8.1 |
+| xdut.xfx.xmfp | 14.2 |
+| xdut.xfx.xmfn | 14.2 |
+| xdut.xfy.xmfn | 14.2 |
+| xdut.xfy.xmfp | 14.2 |
+| xdut.xcx.xmd | 22.6 |
+| xdut.xfx.xmbp | 23.4 |
+| xdut.xfx.xmbn | 23.4 |
+| xdut.xfy.xmbn | 23.5 |
+| xdut.xfy.xmbp | 23.5 |
+| xdut.xcy.xmd | 23.6 |
+| xdut.xcx.xms | 31.1 |
+| xdut.xcy.xms | 32.4 |
+| xdut.xfy.xmcp | 34.0 |
+| xdut.xfy.xmcn | 34.0 |
+| xdut.xfx.xmcp | 34.4 |
+| xdut.xfx.xmcn | 34.4 |
 
 ## ss_hot_fastpassives (code 6, 500 to 700 ns)
 
-74 of 178 devices below 50 mV.
+67 of 226 devices below 50 mV.
 
 | device | margin (mV) |
 |---|---|
-| xdut.xfy.xmgn | 5.4 |
-| xdut.xfy.xmgp | 5.4 |
-| xdut.xgc0.xmp | 6.1 |
-| xdut.xgc1.xmp | 6.1 |
-| xdut.xgc2.xmp | 6.1 |
-| xdut.xgc3.xmp | 6.1 |
-| xdut.xgc4.xmp | 6.1 |
-| xdut.xgc5.xmp | 6.1 |
-| xdut.xgc6.xmp | 6.1 |
-| xdut.xgc7.xmp | 6.1 |
-| xdut.xgc8.xmp | 6.1 |
-| xdut.xgc9.xmp | 6.1 |
-| xdut.xgc0.xmn | 6.2 |
-| xdut.xgc1.xmn | 6.2 |
-| xdut.xgc2.xmn | 6.2 |
-| xdut.xgc3.xmn | 6.2 |
-| xdut.xgc4.xmn | 6.2 |
-| xdut.xgc5.xmn | 6.2 |
-| xdut.xgc6.xmn | 6.2 |
-| xdut.xgc7.xmn | 6.2 |
-| xdut.xgc8.xmn | 6.2 |
-| xdut.xgc9.xmn | 6.2 |
-| xdut.xfx.xmcp | 6.9 |
-| xdut.xfx.xmcn | 6.9 |
-| xdut.xfx.xmgn | 11.2 |
-| xdut.xfx.xmgp | 11.2 |
-| xdut.xgd0.xmp | 14.3 |
-| xdut.xgd1.xmp | 14.3 |
-| xdut.xgd2.xmp | 14.3 |
-| xdut.xgd3.xmp | 14.3 |
-| xdut.xgd4.xmp | 14.3 |
-| xdut.xgd5.xmp | 14.3 |
-| xdut.xgd6.xmp | 14.3 |
-| xdut.xgd7.xmp | 14.3 |
-| xdut.xgd8.xmp | 14.3 |
-| xdut.xgd9.xmp | 14.3 |
-| xdut.xfy.xmcp | 14.3 |
-| xdut.xgd0.xmn | 14.3 |
-| xdut.xgd1.xmn | 14.3 |
-| xdut.xgd2.xmn | 14.3 |
-| xdut.xgd3.xmn | 14.3 |
-| xdut.xgd4.xmn | 14.3 |
-| xdut.xgd5.xmn | 14.3 |
-| xdut.xgd6.xmn | 14.3 |
-| xdut.xgd7.xmn | 14.3 |
-| xdut.xgd8.xmn | 14.3 |
-| xdut.xgd9.xmn | 14.3 |
-| xdut.xfy.xmcn | 14.3 |
-| xdut.xgb0.xmp | 25.7 |
-| xdut.xgb1.xmp | 25.7 |
-| xdut.xgb0.xmn | 25.7 |
-| xdut.xgb1.xmn | 25.7 |
-| xdut.xbuf.xmsn | 28.5 |
-| xdut.xbuf.xmsp | 28.5 |
-| xdut.xfy.xmfn | 28.9 |
-| xdut.xfy.xmfp | 29.0 |
-| xdut.xfx.xmfp | 31.8 |
-| xdut.xfy.xmbp | 31.8 |
-| xdut.xfy.xmbn | 31.9 |
-| xdut.xfx.xmfn | 31.9 |
-| xdut.xfx.xmbp | 32.4 |
-| xdut.xfx.xmbn | 32.4 |
-| xdut.xbias.xmn6d | 32.5 |
-| xdut.xtvt.xmn3 | 35.2 |
-| xdut.xtvt.xmn0 | 37.5 |
-| xdut.xtvt.xmp0 | 37.6 |
+| xdut.xbias.xmc4 | -106.6 |
+| xdut.xfy.xmfn | 0.0 |
+| xdut.xfy.xmfp | 0.1 |
+| xdut.xfx.xmfp | 1.5 |
+| xdut.xfx.xmfn | 1.5 |
+| xdut.xfy.xmbp | 15.3 |
+| xdut.xfy.xmbn | 15.3 |
+| xdut.xfx.xmbp | 15.7 |
+| xdut.xfx.xmbn | 15.7 |
+| xdut.xfx.xmgn | 17.0 |
+| xdut.xfx.xmgp | 17.0 |
+| xdut.xfy.xmgn | 17.8 |
+| xdut.xfy.xmgp | 17.8 |
+| xdut.xgc0.xmp | 32.5 |
+| xdut.xgc1.xmp | 32.5 |
+| xdut.xgc2.xmp | 32.5 |
+| xdut.xgc3.xmp | 32.5 |
+| xdut.xgc4.xmp | 32.5 |
+| xdut.xgc5.xmp | 32.5 |
+| xdut.xgc6.xmp | 32.5 |
+| xdut.xgc7.xmp | 32.5 |
+| xdut.xgc8.xmp | 32.5 |
+| xdut.xgc9.xmp | 32.5 |
+| xdut.xgc0.xmn | 32.5 |
+| xdut.xgc1.xmn | 32.5 |
+| xdut.xgc2.xmn | 32.5 |
+| xdut.xgc3.xmn | 32.5 |
+| xdut.xgc4.xmn | 32.5 |
+| xdut.xgc5.xmn | 32.5 |
+| xdut.xgc6.xmn | 32.5 |
+| xdut.xgc7.xmn | 32.5 |
+| xdut.xgc8.xmn | 32.5 |
+| xdut.xgc9.xmn | 32.5 |
+| xdut.xgd0.xmp | 33.5 |
+| xdut.xgd1.xmp | 33.5 |
+| xdut.xgd2.xmp | 33.5 |
+| xdut.xgd3.xmp | 33.5 |
+| xdut.xgd4.xmp | 33.5 |
+| xdut.xgd5.xmp | 33.5 |
+| xdut.xgd6.xmp | 33.5 |
+| xdut.xgd7.xmp | 33.5 |
+| xdut.xgd8.xmp | 33.5 |
+| xdut.xgd9.xmp | 33.5 |
+| xdut.xgd0.xmn | 33.6 |
+| xdut.xgd1.xmn | 33.6 |
+| xdut.xgd2.xmn | 33.6 |
+| xdut.xgd3.xmn | 33.6 |
+| xdut.xgd4.xmn | 33.6 |
+| xdut.xgd5.xmn | 33.6 |
+| xdut.xgd6.xmn | 33.6 |
+| xdut.xgd7.xmn | 33.6 |
+| xdut.xgd8.xmn | 33.6 |
+| xdut.xgd9.xmn | 33.6 |
+| xdut.xtvt.xmn3 | 37.8 |
 | xdut.xbias.xmn5 | 38.0 |
-| xdut.xtvt.xmn1 | 38.9 |
-| xdut.xtvt.xmp1 | 39.1 |
-| xdut.xtvt.xmn2 | 42.6 |
-| xdut.xtvt.xmp2 | 43.2 |
-| xdut.xtvt.xmp3 | 45.6 |
-| xdut.xcy.xmta | 47.8 |
-| xdut.xcy.xmtb | 47.8 |
+| xdut.xfx.xmcp | 42.5 |
+| xdut.xfx.xmcn | 42.5 |
+| xdut.xfy.xmcp | 44.0 |
+| xdut.xfy.xmcn | 44.0 |
+| xdut.xgb0.xmn | 47.0 |
+| xdut.xgb1.xmn | 47.0 |
+| xdut.xgb0.xmp | 47.1 |
+| xdut.xgb1.xmp | 47.1 |
+| xdut.xtvt.xmn0 | 48.6 |
+| xdut.xtvt.xmp0 | 48.9 |
+| xdut.xtvt.xmn1 | 49.4 |
+| xdut.xtvt.xmp1 | 49.6 |
 
-## tt_slowpassives (code 10, 500 to 700 ns)
+## tt_slowpassives (code 11, 500 to 700 ns)
 
-46 of 178 devices below 50 mV.
-
-| device | margin (mV) |
-|---|---|
-| xdut.xfy.xmgp | 32.7 |
-| xdut.xfy.xmgn | 32.8 |
-| xdut.xfx.xmgp | 37.4 |
-| xdut.xfx.xmgn | 37.4 |
-| xdut.xgc0.xmp | 38.6 |
-| xdut.xgc1.xmp | 38.6 |
-| xdut.xgc2.xmp | 38.6 |
-| xdut.xgc3.xmp | 38.6 |
-| xdut.xgc4.xmp | 38.6 |
-| xdut.xgc5.xmp | 38.6 |
-| xdut.xgc6.xmp | 38.6 |
-| xdut.xgc7.xmp | 38.6 |
-| xdut.xgc8.xmp | 38.6 |
-| xdut.xgc9.xmp | 38.6 |
-| xdut.xgc0.xmn | 38.6 |
-| xdut.xgc1.xmn | 38.6 |
-| xdut.xgc2.xmn | 38.6 |
-| xdut.xgc3.xmn | 38.6 |
-| xdut.xgc4.xmn | 38.6 |
-| xdut.xgc5.xmn | 38.6 |
-| xdut.xgc6.xmn | 38.6 |
-| xdut.xgc7.xmn | 38.6 |
-| xdut.xgc8.xmn | 38.6 |
-| xdut.xgc9.xmn | 38.6 |
-| xdut.xgd0.xmn | 43.7 |
-| xdut.xgd1.xmn | 43.7 |
-| xdut.xgd2.xmn | 43.7 |
-| xdut.xgd3.xmn | 43.7 |
-| xdut.xgd4.xmn | 43.7 |
-| xdut.xgd5.xmn | 43.7 |
-| xdut.xgd6.xmn | 43.7 |
-| xdut.xgd7.xmn | 43.7 |
-| xdut.xgd8.xmn | 43.7 |
-| xdut.xgd9.xmn | 43.7 |
-| xdut.xgd0.xmp | 43.8 |
-| xdut.xgd1.xmp | 43.8 |
-| xdut.xgd2.xmp | 43.8 |
-| xdut.xgd3.xmp | 43.8 |
-| xdut.xgd4.xmp | 43.8 |
-| xdut.xgd5.xmp | 43.8 |
-| xdut.xgd6.xmp | 43.8 |
-| xdut.xgd7.xmp | 43.8 |
-| xdut.xgd8.xmp | 43.8 |
-| xdut.xgd9.xmp | 43.8 |
-| xdut.xfy.xmfn | 48.2 |
-| xdut.xfy.xmfp | 48.2 |
-
-## tt_fastpassives (code 4, 500 to 700 ns)
-
-54 of 178 devices below 50 mV.
+9 of 226 devices below 50 mV.
 
 | device | margin (mV) |
 |---|---|
-| xdut.xgc0.xmn | 22.2 |
-| xdut.xgc1.xmn | 22.2 |
-| xdut.xgc2.xmn | 22.2 |
-| xdut.xgc3.xmn | 22.2 |
-| xdut.xgc4.xmn | 22.2 |
-| xdut.xgc5.xmn | 22.2 |
-| xdut.xgc6.xmn | 22.2 |
-| xdut.xgc7.xmn | 22.2 |
-| xdut.xgc8.xmn | 22.2 |
-| xdut.xgc9.xmn | 22.2 |
-| xdut.xgc0.xmp | 22.2 |
-| xdut.xgc1.xmp | 22.2 |
-| xdut.xgc2.xmp | 22.2 |
-| xdut.xgc3.xmp | 22.2 |
-| xdut.xgc4.xmp | 22.2 |
-| xdut.xgc5.xmp | 22.2 |
-| xdut.xgc6.xmp | 22.2 |
-| xdut.xgc7.xmp | 22.2 |
-| xdut.xgc8.xmp | 22.2 |
-| xdut.xgc9.xmp | 22.2 |
-| xdut.xgd0.xmn | 29.6 |
-| xdut.xgd1.xmn | 29.6 |
-| xdut.xgd2.xmn | 29.6 |
-| xdut.xgd3.xmn | 29.6 |
-| xdut.xgd4.xmn | 29.6 |
-| xdut.xgd5.xmn | 29.6 |
-| xdut.xgd6.xmn | 29.6 |
-| xdut.xgd7.xmn | 29.6 |
-| xdut.xgd8.xmn | 29.6 |
-| xdut.xgd9.xmn | 29.6 |
-| xdut.xgd0.xmp | 29.6 |
-| xdut.xgd1.xmp | 29.6 |
-| xdut.xgd2.xmp | 29.6 |
-| xdut.xgd3.xmp | 29.6 |
-| xdut.xgd4.xmp | 29.6 |
-| xdut.xgd5.xmp | 29.6 |
-| xdut.xgd6.xmp | 29.6 |
-| xdut.xgd7.xmp | 29.6 |
-| xdut.xgd8.xmp | 29.6 |
-| xdut.xgd9.xmp | 29.6 |
-| xdut.xfy.xmgn | 32.5 |
-| xdut.xfy.xmgp | 32.5 |
-| xdut.xfx.xmgp | 36.4 |
-| xdut.xfx.xmgn | 36.5 |
-| xdut.xgb0.xmp | 39.8 |
-| xdut.xgb1.xmp | 39.8 |
-| xdut.xgb0.xmn | 39.8 |
-| xdut.xgb1.xmn | 39.8 |
-| xdut.xtvt.xmn0 | 43.1 |
-| xdut.xtvt.xmp0 | 47.8 |
-| xdut.xtvt.xmn1 | 48.5 |
-| xdut.xtvt.xmp1 | 48.8 |
-| xdut.xfy.xmfn | 48.9 |
-| xdut.xfy.xmfp | 48.9 |
+| xdut.xbias.xmc4 | -48.6 |
+| xdut.xfy.xmfn | 40.0 |
+| xdut.xfy.xmfp | 40.0 |
+| xdut.xfx.xmfp | 41.5 |
+| xdut.xfx.xmfn | 41.5 |
+| xdut.xfy.xmgn | 44.8 |
+| xdut.xfy.xmgp | 44.8 |
+| xdut.xfx.xmgp | 45.6 |
+| xdut.xfx.xmgn | 45.7 |
 
+## tt_fastpassives (code 5, 500 to 700 ns)
+
+33 of 226 devices below 50 mV.
+
+| device | margin (mV) |
+|---|---|
+| xdut.xbias.xmc4 | -62.2 |
+| xdut.xfx.xmgp | 33.3 |
+| xdut.xfx.xmgn | 33.3 |
+| xdut.xfy.xmgp | 33.3 |
+| xdut.xfy.xmgn | 33.4 |
+| xdut.xfy.xmfp | 34.7 |
+| xdut.xfy.xmfn | 34.7 |
+| xdut.xfx.xmfp | 36.4 |
+| xdut.xfx.xmfn | 36.5 |
+| xdut.xfy.xmbn | 46.1 |
+| xdut.xfy.xmbp | 46.1 |
+| xdut.xfx.xmbp | 46.8 |
+| xdut.xfx.xmbn | 46.8 |
+| xdut.xgc0.xmp | 49.8 |
+| xdut.xgc1.xmp | 49.8 |
+| xdut.xgc2.xmp | 49.8 |
+| xdut.xgc3.xmp | 49.8 |
+| xdut.xgc4.xmp | 49.8 |
+| xdut.xgc5.xmp | 49.8 |
+| xdut.xgc6.xmp | 49.8 |
+| xdut.xgc7.xmp | 49.8 |
+| xdut.xgc8.xmp | 49.8 |
+| xdut.xgc9.xmp | 49.8 |
+| xdut.xgc0.xmn | 49.8 |
+| xdut.xgc1.xmn | 49.8 |
+| xdut.xgc2.xmn | 49.8 |
+| xdut.xgc3.xmn | 49.8 |
+| xdut.xgc4.xmn | 49.8 |
+| xdut.xgc5.xmn | 49.8 |
+| xdut.xgc6.xmn | 49.8 |
+| xdut.xgc7.xmn | 49.8 |
+| xdut.xgc8.xmn | 49.8 |
+| xdut.xgc9.xmn | 49.8 |
+
+## sf_hot (code 9, 500 to 700 ns)
+
+70 of 226 devices below 50 mV.
+
+| device | margin (mV) |
+|---|---|
+| xdut.xbias.xmc4 | -62.4 |
+| xdut.xgc0.xmp | -12.4 |
+| xdut.xgc1.xmp | -12.4 |
+| xdut.xgc2.xmp | -12.4 |
+| xdut.xgc3.xmp | -12.4 |
+| xdut.xgc4.xmp | -12.4 |
+| xdut.xgc5.xmp | -12.4 |
+| xdut.xgc6.xmp | -12.4 |
+| xdut.xgc7.xmp | -12.4 |
+| xdut.xgc8.xmp | -12.4 |
+| xdut.xgc9.xmp | -12.4 |
+| xdut.xgc0.xmn | -12.3 |
+| xdut.xgc1.xmn | -12.3 |
+| xdut.xgc2.xmn | -12.3 |
+| xdut.xgc3.xmn | -12.3 |
+| xdut.xgc4.xmn | -12.3 |
+| xdut.xgc5.xmn | -12.3 |
+| xdut.xgc6.xmn | -12.3 |
+| xdut.xgc7.xmn | -12.3 |
+| xdut.xgc8.xmn | -12.3 |
+| xdut.xgc9.xmn | -12.3 |
+| xdut.xgd0.xmn | -11.8 |
+| xdut.xgd1.xmn | -11.8 |
+| xdut.xgd2.xmn | -11.8 |
+| xdut.xgd3.xmn | -11.8 |
+| xdut.xgd4.xmn | -11.8 |
+| xdut.xgd5.xmn | -11.8 |
+| xdut.xgd6.xmn | -11.8 |
+| xdut.xgd7.xmn | -11.8 |
+| xdut.xgd8.xmn | -11.8 |
+| xdut.xgd9.xmn | -11.8 |
+| xdut.xgd0.xmp | -11.8 |
+| xdut.xgd1.xmp | -11.8 |
+| xdut.xgd2.xmp | -11.8 |
+| xdut.xgd3.xmp | -11.8 |
+| xdut.xgd4.xmp | -11.8 |
+| xdut.xgd5.xmp | -11.8 |
+| xdut.xgd6.xmp | -11.8 |
+| xdut.xgd7.xmp | -11.8 |
+| xdut.xgd8.xmp | -11.8 |
+| xdut.xgd9.xmp | -11.8 |
+| xdut.xfy.xmgn | -11.0 |
+| xdut.xfy.xmgp | -11.0 |
+| xdut.xfx.xmgn | -10.9 |
+| xdut.xfx.xmgp | -10.9 |
+| xdut.xtvt.xmp0 | 2.4 |
+| xdut.xgb0.xmn | 3.0 |
+| xdut.xgb1.xmn | 3.0 |
+| xdut.xgb0.xmp | 3.0 |
+| xdut.xgb1.xmp | 3.0 |
+| xdut.xfy.xmfp | 3.4 |
+| xdut.xfy.xmfn | 3.4 |
+| xdut.xfx.xmfp | 3.7 |
+| xdut.xfx.xmfn | 3.7 |
+| xdut.xtvt.xmn0 | 4.0 |
+| xdut.xtvt.xmp1 | 4.8 |
+| xdut.xtvt.xmn1 | 4.9 |
+| xdut.xtvt.xmp2 | 8.1 |
+| xdut.xtvt.xmn2 | 9.0 |
+| xdut.xtvt.xmp3 | 14.4 |
+| xdut.xtvt.xmn3 | 14.5 |
+| xdut.xfy.xmbn | 18.4 |
+| xdut.xfy.xmbp | 18.4 |
+| xdut.xfx.xmbp | 18.4 |
+| xdut.xfx.xmbn | 18.4 |
+| xdut.xbias.xmn5 | 19.3 |
+| xdut.xfx.xmcp | 38.6 |
+| xdut.xfx.xmcn | 38.6 |
+| xdut.xfy.xmcp | 38.7 |
+| xdut.xfy.xmcn | 38.7 |
+
+## fs_hot (code 9, 500 to 700 ns)
+
+72 of 226 devices below 50 mV.
+
+| device | margin (mV) |
+|---|---|
+| xdut.xbias.xmc4 | -86.5 |
+| xdut.xbias.xmn5 | -17.9 |
+| xdut.xfy.xmfp | 10.5 |
+| xdut.xfy.xmfn | 10.5 |
+| xdut.xfy.xmgp | 11.7 |
+| xdut.xfy.xmgn | 11.7 |
+| xdut.xfx.xmgn | 11.8 |
+| xdut.xfx.xmgp | 11.8 |
+| xdut.xfx.xmfp | 12.8 |
+| xdut.xfx.xmfn | 12.8 |
+| xdut.xfy.xmbn | 20.6 |
+| xdut.xfy.xmbp | 20.6 |
+| xdut.xfx.xmbp | 21.3 |
+| xdut.xfx.xmbn | 21.3 |
+| xdut.xgc0.xmp | 23.4 |
+| xdut.xgc1.xmp | 23.4 |
+| xdut.xgc2.xmp | 23.4 |
+| xdut.xgc3.xmp | 23.4 |
+| xdut.xgc4.xmp | 23.4 |
+| xdut.xgc5.xmp | 23.4 |
+| xdut.xgc6.xmp | 23.4 |
+| xdut.xgc7.xmp | 23.4 |
+| xdut.xgc8.xmp | 23.4 |
+| xdut.xgc9.xmp | 23.4 |
+| xdut.xgc0.xmn | 23.4 |
+| xdut.xgc1.xmn | 23.4 |
+| xdut.xgc2.xmn | 23.4 |
+| xdut.xgc3.xmn | 23.4 |
+| xdut.xgc4.xmn | 23.4 |
+| xdut.xgc5.xmn | 23.4 |
+| xdut.xgc6.xmn | 23.4 |
+| xdut.xgc7.xmn | 23.4 |
+| xdut.xgc8.xmn | 23.4 |
+| xdut.xgc9.xmn | 23.4 |
+| xdut.xgd0.xmn | 24.1 |
+| xdut.xgd1.xmn | 24.1 |
+| xdut.xgd2.xmn | 24.1 |
+| xdut.xgd3.xmn | 24.1 |
+| xdut.xgd4.xmn | 24.1 |
+| xdut.xgd5.xmn | 24.1 |
+| xdut.xgd6.xmn | 24.1 |
+| xdut.xgd7.xmn | 24.1 |
+| xdut.xgd8.xmn | 24.1 |
+| xdut.xgd9.xmn | 24.1 |
+| xdut.xgd0.xmp | 24.2 |
+| xdut.xgd1.xmp | 24.2 |
+| xdut.xgd2.xmp | 24.2 |
+| xdut.xgd3.xmp | 24.2 |
+| xdut.xgd4.xmp | 24.2 |
+| xdut.xgd5.xmp | 24.2 |
+| xdut.xgd6.xmp | 24.2 |
+| xdut.xgd7.xmp | 24.2 |
+| xdut.xgd8.xmp | 24.2 |
+| xdut.xgd9.xmp | 24.2 |
+| xdut.xbias.xmn6c | 25.7 |
+| xdut.xfx.xmcp | 36.2 |
+| xdut.xfx.xmcn | 36.2 |
+| xdut.xfy.xmcp | 36.4 |
+| xdut.xfy.xmcn | 36.5 |
+| xdut.xtvt.xmn0 | 38.1 |
+| xdut.xgb0.xmn | 39.1 |
+| xdut.xgb1.xmn | 39.1 |
+| xdut.xgb0.xmp | 39.1 |
+| xdut.xgb1.xmp | 39.1 |
+| xdut.xtvt.xmp0 | 39.2 |
+| xdut.xcx.xmd | 40.1 |
+| xdut.xtvt.xmp1 | 41.8 |
+| xdut.xtvt.xmn1 | 42.4 |
+| xdut.xcy.xmd | 44.6 |
+| xdut.xtvt.xmp2 | 46.5 |
+| xdut.xtvt.xmn2 | 47.0 |
+| xdut.xcx.xms | 47.6 |
+
+## tone
+
+The tone bench at each crossing: the trim search on the schematic from code 8, then the chosen
+code on the cells with the drawn core extracted; amplitudes against 200 mVpp, the untrimmed one at
+code 8 of the search.
+
+| corner | trimmed code | measurements | before trim (dB) | after trim (dB) | THD (dBc) | SFDR (dB) | x cm (mV) | y cm (mV) |
+|---|---|---|---|---|---|---|---|---|
+| ss_cold_fastpassives | 6 | 6 | -2.400 | +0.171 | -50.73 | 50.74 | +1.2 | +1.4 |
+| ff_hot_slowpassives | 12 | 6 | -6.327 | -0.353 | -59.24 | 59.26 | +0.8 | +0.8 |
+| ss_hot_fastpassives | 7 | 6 | -1.237 | +0.115 | -57.32 | 57.34 | +1.6 | +1.9 |
+| tt_slowpassives | 11 | 6 | -3.571 | -0.324 | -57.88 | 57.91 | +0.9 | +1.0 |
+| tt_fastpassives | 5 | 6 | -3.679 | -0.149 | -53.15 | 53.16 | +0.9 | +1.1 |
+| sf_hot | 9 | 6 | -1.226 | +0.045 | -57.98 | 57.99 | +1.6 | +1.7 |
+| fs_hot | 9 | 6 | -1.186 | -0.186 | -59.49 | 59.50 | +0.6 | +0.9 |

@@ -1,64 +1,64 @@
 # Step-error Monte Carlo on the model
 
-Made by `python3 benches/montecarlo.py --samples 1000 --corners tt,ss_hot,ss_cold,ff_cold` from 2026-12-22 21:45 UTC. The steps bench's mismatch run was
-`signoff sim signoff/locsine.toml steps --corner tt,ss_hot,ss_cold,ff_cold --out build/montecarlo/steps -j 2` from 2026-12-22 21:45 UTC. signoff sim noted: Schematic of locsine_bias, locsine_gm, locsine_fold, locsine_cmfb.
+Made by `python3 benches/montecarlo.py --samples 1000 --corners tt,ss_hot,ss_cold,ff_cold` from 2026-12-23 09:42 UTC. The steps bench's mismatch run was
+`signoff sim signoff/locsine.toml steps --corner tt,ss_hot,ss_cold,ff_cold --out build/montecarlo/steps -j 2` from 2026-12-23 09:42 UTC. signoff sim noted: Schematic of locsine_bias, locsine_gm, locsine_fold, locsine_cmfb.
 
 The model runs at each corner's model code, the code of its amplitude peak, with the nine held currents of the time-variant transconductor drawn from that corner's mismatch samples of the steps bench. Each state's deviation from the mean of the samples gives a 9 x 9 covariance, and 1,000 sets of deviations are drawn from a multivariate normal with that covariance (numpy default_rng, seed 1). Each step of the period takes its state's deviation, added to the clocked step currents of the model bench's parameters (build/model/spec/model/CORNER/model_parameters.json, which make model writes), and the code is not searched again for each sample. Nominal is the model on the parameters alone. The percentiles of 0.13% and 99.87% are the 3 sigma points of a normal distribution.
 
 | corner | mismatch samples | seeds | netlist in signoff's values | parameters written |
 |---|---:|---|---|---|
-| tt | 30 | 1 to 30 | schematic | 2026-12-22 21:35 UTC |
-| ss_hot | 30 | 1 to 30 | schematic | 2026-12-22 21:35 UTC |
-| ss_cold | 30 | 1 to 30 | schematic | 2026-12-22 21:37 UTC |
-| ff_cold | 30 | 1 to 30 | schematic | 2026-12-22 21:35 UTC |
+| tt | 30 | 1 to 30 | schematic | 2026-12-23 07:30 UTC |
+| ss_hot | 30 | 1 to 30 | schematic | 2026-12-23 07:31 UTC |
+| ss_cold | 30 | 1 to 30 | schematic | 2026-12-23 07:34 UTC |
+| ff_cold | 30 | 1 to 30 | schematic | 2026-12-23 07:30 UTC |
 
 ## tt
 
-The model code is 7. The model bench's transient of the whole circuit at this code gave a THD of -54.42 dBc, -1.02 dB from the nominal model. The held currents of the 30 mismatch samples have a sigma of 455 to 461 nA, and the full-level current varies by 0.68% (0.059 dB) sigma.
+The model code is 8. The model bench's transient of the whole circuit at this code gave a THD of -55.92 dBc, -1.44 dB from the nominal model. The held currents of the 30 mismatch samples have a sigma of 329 to 342 nA, and the full-level current varies by 0.69% (0.059 dB) sigma.
 
 | figure | nominal | mean | sigma | worst | 0.13% | 99.87% |
 |---|---:|---:|---:|---:|---:|---:|
-| amplitude (dB against 200 mVpp) | -0.011 | -0.016 | 0.066 | 0.236 | -0.196 | 0.170 |
-| THD (dBc) | -53.40 | -53.35 | 0.15 | -52.71 | -53.71 | -52.78 |
-| SFDR (dB) | 53.41 | 53.42 | 0.13 | 52.94 | 53.06 | 53.77 |
+| amplitude (dB against 200 mVpp) | -0.026 | -0.023 | 0.069 | -0.307 | -0.244 | 0.171 |
+| THD (dBc) | -54.48 | -54.45 | 0.13 | -53.96 | -54.83 | -54.01 |
+| SFDR (dB) | 54.50 | 54.49 | 0.13 | 54.11 | 54.12 | 54.90 |
 
-1,000 of 1,000 samples are inside the amplitude row (-0.5 to +0.5 dB) at code 7, 1,000 have an SFDR of 50 dB or more, and 1,000 meet both.
+1,000 of 1,000 samples are inside the amplitude row (-0.5 to +0.5 dB) at code 8, 1,000 have an SFDR of 50 dB or more, and 1,000 meet both.
 
 ## ss_hot
 
-The model code is 11. The model bench's transient of the whole circuit at this code gave a THD of -61.80 dBc, +0.33 dB from the nominal model. The held currents of the 30 mismatch samples have a sigma of 457 to 460 nA, and the full-level current varies by 0.50% (0.044 dB) sigma.
+The model code is 12. The model bench's transient of the whole circuit at this code gave a THD of -60.89 dBc, -0.32 dB from the nominal model. The held currents of the 30 mismatch samples have a sigma of 319 to 332 nA, and the full-level current varies by 0.50% (0.044 dB) sigma.
 
 | figure | nominal | mean | sigma | worst | 0.13% | 99.87% |
 |---|---:|---:|---:|---:|---:|---:|
-| amplitude (dB against 200 mVpp) | -0.407 | -0.409 | 0.041 | -0.527 | -0.521 | -0.292 |
-| THD (dBc) | -62.13 | -62.05 | 0.13 | -61.05 | -62.24 | -61.28 |
-| SFDR (dB) | 62.32 | 62.32 | 0.05 | 62.11 | 62.17 | 62.47 |
+| amplitude (dB against 200 mVpp) | -0.272 | -0.271 | 0.041 | -0.441 | -0.407 | -0.149 |
+| THD (dBc) | -60.57 | -60.55 | 0.05 | -60.35 | -60.72 | -60.37 |
+| SFDR (dB) | 60.68 | 60.68 | 0.06 | 60.50 | 60.50 | 60.86 |
 
-986 of 1,000 samples are inside the amplitude row (-0.5 to +0.5 dB) at code 11, 1,000 have an SFDR of 50 dB or more, and 986 meet both.
+1,000 of 1,000 samples are inside the amplitude row (-0.5 to +0.5 dB) at code 12, 1,000 have an SFDR of 50 dB or more, and 1,000 meet both.
 
 ## ss_cold
 
-The model code is 11. The model bench's transient of the whole circuit at this code gave a THD of -55.95 dBc, -0.68 dB from the nominal model. The held currents of the 30 mismatch samples have a sigma of 409 to 415 nA, and the full-level current varies by 0.78% (0.067 dB) sigma.
+The model code is 11. The model bench's transient of the whole circuit at this code gave a THD of -55.42 dBc, -0.49 dB from the nominal model. The held currents of the 30 mismatch samples have a sigma of 302 to 315 nA, and the full-level current varies by 0.77% (0.067 dB) sigma.
 
 | figure | nominal | mean | sigma | worst | 0.13% | 99.87% |
 |---|---:|---:|---:|---:|---:|---:|
-| amplitude (dB against 200 mVpp) | -0.035 | -0.039 | 0.072 | -0.245 | -0.233 | 0.163 |
-| THD (dBc) | -55.27 | -55.23 | 0.14 | -54.66 | -55.59 | -54.68 |
-| SFDR (dB) | 55.33 | 55.33 | 0.13 | 54.83 | 54.96 | 55.67 |
+| amplitude (dB against 200 mVpp) | -0.115 | -0.112 | 0.066 | -0.385 | -0.323 | 0.072 |
+| THD (dBc) | -54.93 | -54.91 | 0.13 | -54.49 | -55.27 | -54.52 |
+| SFDR (dB) | 54.97 | 54.96 | 0.13 | 54.60 | 54.61 | 55.36 |
 
 1,000 of 1,000 samples are inside the amplitude row (-0.5 to +0.5 dB) at code 11, 1,000 have an SFDR of 50 dB or more, and 1,000 meet both.
 
 ## ff_cold
 
-The model code is 3. The model bench's transient of the whole circuit at this code gave a THD of -49.91 dBc, -1.46 dB from the nominal model. The held currents of the 30 mismatch samples have a sigma of 477 to 484 nA, and the full-level current varies by 0.76% (0.066 dB) sigma.
+The model code is 4. The model bench's transient of the whole circuit at this code gave a THD of -51.82 dBc, -2.41 dB from the nominal model. The held currents of the 30 mismatch samples have a sigma of 360 to 373 nA, and the full-level current varies by 0.78% (0.067 dB) sigma.
 
 | figure | nominal | mean | sigma | worst | 0.13% | 99.87% |
 |---|---:|---:|---:|---:|---:|---:|
-| amplitude (dB against 200 mVpp) | -0.441 | -0.446 | 0.072 | -0.657 | -0.644 | -0.246 |
-| THD (dBc) | -48.45 | -48.40 | 0.18 | -47.55 | -48.85 | -47.72 |
-| SFDR (dB) | 48.46 | 48.47 | 0.16 | 47.88 | 48.02 | 48.93 |
+| amplitude (dB against 200 mVpp) | -0.072 | -0.068 | 0.082 | -0.412 | -0.331 | 0.156 |
+| THD (dBc) | -49.41 | -49.36 | 0.19 | -48.66 | -49.89 | -48.73 |
+| SFDR (dB) | 49.41 | 49.40 | 0.18 | 48.91 | 48.91 | 49.97 |
 
-763 of 1,000 samples are inside the amplitude row (-0.5 to +0.5 dB) at code 3, 0 have an SFDR of 50 dB or more, and 0 meet both.
+1,000 of 1,000 samples are inside the amplitude row (-0.5 to +0.5 dB) at code 4, 1 have an SFDR of 50 dB or more, and 1 meet both.
 
 ## Left out
 

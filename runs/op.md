@@ -1,6 +1,6 @@
 # op
 
-Made by `python3 benches/blocks.py op` (make op) on 2026-12-23 07:13 UTC.
+Made by `python3 benches/blocks.py op` (make op) on 2026-12-23 09:15 UTC.
 
 Least margin vds - vdss of each device over 200 ns of a whole-circuit transient at the corner's
 trimmed code (schematic, sequencer running, reference pair 50.2 mV), so the signal peaks are
@@ -254,3 +254,22 @@ into iref. The sequencer's own supply, vddd, is not counted.
 | fold stages | 105.4 | 16.2 |
 | common-mode loops | 65.8 | 10.1 |
 | buffer | 174.3 | 26.7 |
+
+## Return degeneration at code 15
+
+The largest drop over the four returns' rppd at the operating point at code 15, sequencer held at
+level 4. The aim is at most 0.2 V with slow passives.
+
+| corner | drop (V) |
+|---|---|
+| tt | 0.159 |
+| ss_hot | 0.198 |
+| ss_cold | 0.147 |
+| ff_cold | 0.144 |
+| ss_cold_fastpassives | 0.121 |
+| ff_hot_slowpassives | 0.217 |
+| ss_hot_fastpassives | 0.164 |
+| tt_slowpassives | 0.174 |
+| tt_fastpassives | 0.144 |
+| sf_hot | 0.189 |
+| fs_hot | 0.190 |
