@@ -30,8 +30,7 @@ TRANSIENT_TARGETS = (50, 200, 300, 400)
 LARGEST_MVPP = 300
 NON_HARMONIC_DBC = -60.0
 MODEL_TRACK_DB = 1.0
-# ngspice runs at once, one thread each; LOCSINE_WORKERS sets another count
-WORKERS = int(os.environ.get("LOCSINE_WORKERS", "3"))
+WORKERS = blocks.WORKERS
 # the start-up table prints node voltages to about 1 uV
 PAIR_TOLERANCE = 1e-5
 
