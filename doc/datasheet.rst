@@ -27,10 +27,15 @@ Ports
      - 320 MHz clock, full swing; one step of the sequence on every rising edge
    * - rst_n
      - input
-     - sequencer reset, active low, asynchronous; reset holds every input unit at vcm
+     - sequencer reset, active low, asynchronous. Reset holds every input unit at vcm. It must be
+       held low until both supplies are up and asserted again after any disturbance of the
+       sequencer, because the sequencer does not leave an illegal state without it and then makes
+       no tone.
    * - trim0 to trim3
      - input
-     - tuning code, static; 8 is the default
+     - tuning code, static, 8 by default. The code must come from a trim search run at the
+       temperature and supply at which the tone is used, and be searched again when either
+       changes, because a code held across the temperature range misses the amplitude row.
    * - iref
      - input
      - 10 uA at 27 C, proportional to absolute temperature, sunk by the macro
@@ -60,6 +65,11 @@ Operating conditions
      - 320 MHz, full swing, rising edges step the sequence
    * - Bias current iref
      - 10 uA at 27 C, proportional to absolute temperature
+   * - Reset
+     - rst_n held low until vdda and vddd are up, and asserted again after any disturbance of the
+       sequencer
+   * - Trim
+     - searched at the temperature and supply of use, and again when either changes
    * - Reference pair
      - 50.2 mV differential about vcm = 0.40 V, source impedance at most 200 ohm
    * - Load
@@ -145,7 +155,7 @@ other block as its schematic.
      - 0.929
      - 0.700
      - 0.882
-   * - Common-mode loop phase margin, least over codes and offsets (deg)
+   * - Common-mode loop phase margin, least over codes 1 to 14 and offsets (deg)
      - at least 55
      - 72.3
      - 65.9
@@ -267,7 +277,10 @@ kit-cell netlist in ngspice with reset asserted in each step (signoff sim at eve
 Trim program
 ------------
 
-The production trim finds the code of largest tone amplitude with at most six measurements. It
+The production trim finds the code of largest tone amplitude with at most six measurements. The
+search must run at the temperature and supply at which the tone is used, and again when either
+changes. At a fixed code f0 falls as the die warms, so a code found at one end of the temperature
+range misses the amplitude row at the other. It
 starts at code 8 and narrows a Fibonacci interval that holds codes 0 to 15, and it rejects a part
 whose amplitude is largest at code 0 or 15, because such a part has no interior peak. On a tester
 each probe is one amplitude measurement at the code that the search asks for. Off line it runs on
@@ -510,8 +523,8 @@ crossings with fast passives and low codes (HD3 -36.5 and -39.1 dB, crossings re
 These, the margin and the noise stand in signoff/pending.
 
 With 2.55 uA of extra sink or source at every pull-down, 3.3 sigma of the spread measured at
-ss_hot code 14, both common modes stay within 15 mV of vcm at every corner and code, and the
-common-mode loops keep 65.9 degrees of phase margin or more (cmfb bench at every corner,
+ss_hot code 14, both common modes stay within 15 mV of vcm at every corner at codes 1 to 14, and
+the common-mode loops keep 65.9 degrees of phase margin or more there (cmfb bench at every corner,
 2026-12-23 09:03 to 11:16 UTC). At ss_hot that run read code 14 with extra sink a whole turn
 high, and the bench now takes the crossing's phase into -360 to 0 degrees (design failures). The macro draws 0.851 mW at
 tt from both supplies (power-up bench, 2026-12-23 09:03 UTC). Of the 652.1 uA from vdda the buffer

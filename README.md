@@ -6,7 +6,9 @@ anti-alias filters that sit beside it. A time-variant input transconductor turns
 pair into a 16-step sinewave current, a fully differential OTA-C biquad (Q near 5, 1.5 pF of
 cap_cmim per integrator side) filters it, and a source follower drives the 1 pF input of the
 ADC under test. A 4-bit code tunes every transconductor together and centres the filter on the
-tone. The whole generator is hand-written SPICE on the kit's devices; its sequencer is
+tone. The code is searched at the temperature and supply at which the tone is used, and rst_n must
+be held low until both supplies are up, because the sequencer makes no tone from an illegal state
+(datasheet, ports and operating conditions). The whole generator is hand-written SPICE on the kit's devices; its sequencer is
 SystemVerilog synthesised to the kit's standard cells.
 
 ```
@@ -38,7 +40,7 @@ schematic. Corners: tt (1.2 V, 27 C), ss_hot (1.14 V, 105 C), ss_cold (1.14 V, 0
 | tone at code 8 after power-up (mVpp), SINAD (dB) | 178 to 224 at tt, at least 30 | 190.11, 44.54 | 96.59, 47.42 | 118.28, 45.86 | 114.81, 54.38 | extracted core | met |
 | power-up to within 1 dB (ns) | at most 1000 | 450.8 | 300.8 | 350.8 | 250.8 | extracted core | met |
 | power, both supplies (mW) | at most 2.5 at tt | 0.851 | 0.929 | 0.700 | 0.882 | extracted core | met |
-| CM loop phase margin, least over codes and sink offsets (deg) | at least 55 | 72.3 | 65.9 | 71.5 | 71.4 | extracted core | met |
+| CM loop phase margin, least over codes 1 to 14 and sink offsets (deg) | at least 55 | 72.3 | 65.9 | 71.5 | 71.4 | extracted core | met |
 | step levels over 30 mismatch samples (%) | at most 5 | 1.17 to 1.35 | 1.19 to 1.34 | 1.16 to 1.36 | 1.16 to 1.36 | extracted core | met |
 | mismatch, 10 samples at tt (runs/mismatch.md, make mismatch, 2026-12-23 09:08 UTC) | | amplitude -0.21 to -0.04 dB, THD -56.15 to -55.24 dBc, code 8 in every sample | | | | extracted core | printed |
 | model THD against transistors (dB) | at most 3 | 1.44 | 0.32 | 0.49 | 2.41 | model, extracted core | met |
