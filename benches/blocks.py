@@ -43,6 +43,9 @@ CROSSINGS = [
     {"name": "tt_fastpassives", "process": "tt", "vdd": 1.2, "temp": 27, "res": "bcs", "cap": "bcs"},
     {"name": "sf_hot", "process": "sf", "vdd": 1.14, "temp": 105},
     {"name": "fs_hot", "process": "fs", "vdd": 1.14, "temp": 105},
+    {"name": "ff_hot_highsupply", "process": "ff", "vdd": 1.26, "temp": 105, "res": "bcs", "cap": "bcs"},
+    {"name": "tt_hot_highsupply", "process": "tt", "vdd": 1.26, "temp": 105},
+    {"name": "ss_hot_highsupply", "process": "ss", "vdd": 1.26, "temp": 105, "res": "wcs", "cap": "wcs"},
 ]
 
 # devices meant to run in triode, switch fully or hold no current: switches, logic, and the phase-lead
@@ -147,7 +150,7 @@ cloadn outn 0 50f
 """
 
 SWEEP = """op
-print v(xp) v(xn) v(yp) v(yn)
+print v(xp) v(xn) v(yp) v(yn) v(vcm)
 ac dec 200 1meg 200meg
 wrdata ac.txt v(yp)-v(yn)
 ac lin 1 {tone} {tone}
@@ -182,6 +185,8 @@ def ac_point(job):
     folder, text = simulate(f"ac_{corner['name']}_{code}", ac_deck(corner, code))
     found = values(text)
     nodes = dict(zip(("xp", "xn", "yp", "yn"), need(found, ["v(xp)", "v(xn)", "v(yp)", "v(yn)"], folder)))
+    # the bias returns its fold-node divider current into vcm, which the bench feeds through 1 kohm
+    (pin,) = need(found, ["v(vcm)"], folder)
     out, node = need(complex_values(text), ["out", "node"], folder)
     data = np.loadtxt(folder / "ac.txt")
     frequency, magnitude = data[:, 0], np.hypot(data[:, 1], data[:, 2])
@@ -195,7 +200,7 @@ def ac_point(job):
     f0 = frequency[peak] * math.exp(shift * step)
     top = math.exp(mid - 0.25 * (low - high) * shift)
     return {"code": code, "f0": f0, "q": top / magnitude[0], "out": abs(out), "node": abs(node),
-            "nodes": nodes, "cm_x": (nodes["xp"] + nodes["xn"]) / 2, "cm_y": (nodes["yp"] + nodes["yn"]) / 2}
+            "nodes": nodes, "cm_x": (nodes["xp"] + nodes["xn"]) / 2 - pin, "cm_y": (nodes["yp"] + nodes["yn"]) / 2 - pin}
 
 
 def admittances(corner, point):
@@ -246,7 +251,7 @@ def ac_lines(sweeps):
                      f"| {trimmed['f0'] / 1e6:.2f} | {trimmed['q']:.3f} | {100 * (trimmed['q'] / 5 - 1):+.1f} "
                      f"| {trimmed['out']:.3f} | {trimmed['out'] / trimmed['node']:.3f} "
                      f"| {found['gain_x']:.0f} | {found['gain_y']:.0f} "
-                     f"| {1e3 * (trimmed['cm_x'] - VCM):+.1f} | {1e3 * (trimmed['cm_y'] - VCM):+.1f} |")
+                     f"| {1e3 * trimmed['cm_x']:+.1f} | {1e3 * trimmed['cm_y']:+.1f} |")
     return lines
 
 
@@ -448,13 +453,24 @@ def return_drop(corner):
     return max(need(values(text), names, folder))
 
 
+def vcm_current(corner):
+    """Current that the macro returns into vcm at code 8, sequencer held at level 4."""
+    folder, text = simulate(f"vcm_{corner['name']}", ac_deck(corner, 8, control="op\nprint i(vvcm)\n"))
+    return need(values(text), ["i(vvcm)"], folder)[0]
+
+
 def return_lines():
     places = corners() + CROSSINGS
     drops = pool_map(return_drop, places)
     lines = ["## Return degeneration at code 15", "",
              "The largest drop over the four returns' rppd at the operating point at code 15, sequencer held at",
              "level 4. The aim is at most 0.2 V with slow passives.", "", "| corner | drop (V) |", "|---|---|"]
-    return lines + [f"| {corner['name']} | {drop:.3f} |" for corner, drop in zip(places, drops)]
+    lines += [f"| {corner['name']} | {drop:.3f} |" for corner, drop in zip(places, drops)]
+    currents = pool_map(vcm_current, places)
+    lines += ["", "## Current into vcm", "",
+              "The current that the fold-node divider returns into the vcm pin at the operating point at code 8,",
+              "sequencer held at level 4, from the bench's source through 1 kohm.", "", "| corner | current (uA) |", "|---|---|"]
+    return lines + [f"| {corner['name']} | {current * 1e6:.2f} |" for corner, current in zip(places, currents)]
 
 
 def op_lines(jobs, tables):
@@ -574,8 +590,9 @@ def main():
     if what == "crossings":
         lines = ["The block benches at the crossings that the ranges allow: slow transistors cold with fast",
                  "passives, fast transistors hot at 1.14 V with slow passives, slow transistors hot with fast",
-                 "passives, typical transistors with slow and with fast passives, and the kit's sf and fs at 1.14 V",
-                 "and 105 C. ac, gm and op on the schematic, the tone as its section says.", "", "## ac"] + ac_lines(sweeps)[-(len(places) + 3):]
+                 "passives, typical transistors with slow and with fast passives, the kit's sf and fs at 1.14 V",
+                 "and 105 C, and typical, slow and fast transistors at 105 C and 1.26 V with their corners'",
+                 "passives. ac, gm and op on the schematic, the tone as its section says.", "", "## ac"] + ac_lines(sweeps)[-(len(places) + 3):]
         lines += ["", "## gm", ""] + gm_lines(places, sweeps)[-(len(places) + 2):]
         lines += ["", "## op", ""] + op_lines(jobs, tables)[5:]
         cells = configured_cells()

@@ -61,8 +61,8 @@ foreach side 0 1 -1
     alterparam code=$c
     reset
     op
-    let cmxmv = 1000*((v(xp)+v(xn))/2-v(vcmd))
-    let cmymv = 1000*((v(yp)+v(yn))/2-v(vcmd))
+    let cmxmv = 1000*((v(xp)+v(xn))/2-v(vcm))
+    let cmymv = 1000*((v(yp)+v(yn))/2-v(vcm))
     echo "code $c, sink $side sigma: x $&cmxmv mV, y $&cmymv mV"
     echo "cm_x_mv = $&cmxmv"
     echo "cm_y_mv = $&cmymv"

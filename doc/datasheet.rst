@@ -41,7 +41,8 @@ Ports
      - 10 uA at 27 C, proportional to absolute temperature, sunk by the macro
    * - vcm
      - input
-     - common mode of both integrators and of the idle input units, 0.40 V
+     - common mode of both integrators and of the idle input units, 0.40 V. The macro returns
+       3.8 to 5.3 uA into it (op record).
    * - vrefp, vrefn
      - input
      - reference pair centred on vcm, 50.2 mV apart, source impedance at most 200 ohm
@@ -88,7 +89,7 @@ Every figure below names its netlist and the run that made it. The time-variant 
 is drawn, and "extracted" means its capacitance-extracted netlist in the whole circuit with every
 other block as its schematic.
 
-.. list-table:: Extracted core after trim; signoff sim of the tone bench at the four corners, 2026-12-23 07:34 UTC (runs/tone_CORNER.md)
+.. list-table:: Extracted core after trim; signoff sim of the tone bench at the four corners, 2026-12-24 00:11 UTC (runs/tone_CORNER.md)
    :header-rows: 1
 
    * - Row
@@ -99,22 +100,22 @@ other block as its schematic.
      - ff_cold
    * - THD, harmonics 2 to 17 (dBc)
      - at most -45 at tt, -40
-     - -55.92
-     - -60.89
-     - -55.42
-     - -51.82
+     - -56.14
+     - -61.09
+     - -55.48
+     - -52.38
    * - Amplitude (dB re 200 mVpp)
      - within 0.5
-     - -0.13
-     - -0.13
-     - +0.03
-     - -0.32
+     - -0.14
+     - -0.11
+     - +0.07
+     - -0.37
    * - SFDR (dB)
      - stretch, at least 50
-     - 55.93
-     - 60.91
-     - 55.45
-     - 51.83
+     - 56.18
+     - 61.12
+     - 55.51
+     - 52.40
    * - Trim code, measurements
      - at most 6
      - 8, 6
@@ -122,7 +123,12 @@ other block as its schematic.
      - 11, 6
      - 4, 6
 
-.. list-table:: Extracted core; signoff sim of the powerup bench at the four corners, 2026-12-23 08:42 to 09:03 UTC, and of the cmfb bench, 09:03 to 11:16 UTC
+The amplitude row also holds with fast transistors and passives at 105 C and 1.26 V, a crossing
+that no locked corner holds, where the project's own row amplitude_ff_hot_high judges it: -0.03 dB
+after trim at code 6, THD -55.88 dBc (runs/crossings.md, make crossings, 2026-12-24 01:32 UTC,
+extracted core). Every crossing in the design table lands within 0.37 dB after trim.
+
+.. list-table:: Extracted core; signoff sim of the powerup bench at the four corners, 2026-12-23 23:45 UTC (tt) and 2026-12-24 00:50 UTC, and of the cmfb bench, 00:16 to 01:01 UTC
    :header-rows: 1
 
    * - Row
@@ -133,16 +139,16 @@ other block as its schematic.
      - ff_cold
    * - Tone at the default code 8 after power-up (mVpp)
      - 178 to 224 at tt
-     - 190.11
-     - 96.59
-     - 118.28
-     - 114.81
+     - 190.15
+     - 96.48
+     - 118.36
+     - 111.88
    * - SINAD at code 8 (dB)
      - at least 30
-     - 44.54
-     - 47.42
-     - 45.86
-     - 54.38
+     - 44.67
+     - 47.48
+     - 45.79
+     - 55.20
    * - Power-up to within 1 dB (ns)
      - at most 1000
      - 450.8
@@ -151,18 +157,18 @@ other block as its schematic.
      - 250.8
    * - Power, both supplies (mW)
      - at most 2.5 at tt
-     - 0.851
-     - 0.929
-     - 0.700
-     - 0.882
+     - 0.846
+     - 0.926
+     - 0.696
+     - 0.875
    * - Common-mode loop phase margin, least over codes 1 to 14 and offsets (deg)
      - at least 55
-     - 72.3
-     - 65.9
-     - 71.5
+     - 72.2
+     - 64.6
+     - 71.2
      - 71.4
 
-.. list-table:: Schematic; trim search of the tone bench (2026-12-23 07:34 UTC) and make noise (09:24 UTC)
+.. list-table:: Schematic; trim search of the tone bench (2026-12-24 00:11 UTC) and make noise (2026-12-24 00:55 UTC)
    :header-rows: 1
 
    * - Row
@@ -173,32 +179,32 @@ other block as its schematic.
      - ff_cold
    * - Trim search at the chosen code, amplitude (dB) and THD (dBc)
      -
-     - -0.52, -57.72
-     - -0.53, -63.48
-     - -0.39, -56.82
-     - -0.66, -53.24
+     - -0.53, -57.98
+     - -0.51, -63.60
+     - -0.37, -56.87
+     - -0.73, -54.00
    * - Amplitude before trim, code 8 (dB)
      -
-     - -0.52
-     - -6.40
+     - -0.53
+     - -6.42
      - -4.64
-     - -4.90
+     - -5.13
    * - Output noise, 10 kHz to 200 MHz, .noise estimate (uVrms)
      - at most 400
-     - 403.5
-     - 435.3
-     - 371.8
-     - 404.6
+     - 404.2
+     - 435.5
+     - 371.9
+     - 404.1
 
 Over 10 mismatch samples of the whole circuit at tt, each with its own trim search, every sample
-chooses code 8, the amplitude after trim is -0.21 to -0.04 dB and THD -56.15 to -55.24 dBc
-(runs/mismatch.md, make mismatch, 2026-12-23 09:08 UTC, extracted core).
+chooses code 8, the amplitude after trim is -0.29 to -0.02 dB and THD -56.14 to -54.13 dBc
+(runs/mismatch.md, make mismatch from 2026-12-24 00:17 UTC, extracted core).
 
-Over 30 mismatch samples at each corner the cumulative step levels of the extracted core stay 1.16
-to 1.36% from sin(k pi/8) against a limit of 5% (signoff sim of the steps bench at the four
-corners, 2026-12-23 09:21 to 09:42 UTC).
+Over 30 mismatch samples at each corner the cumulative step levels of the extracted core stay 1.17
+to 1.42% from sin(k pi/8) against a limit of 5% (signoff sim of the steps bench at the four
+corners, 2026-12-24 01:09 to 01:22 UTC).
 
-.. list-table:: Model against the extracted core at the model's code; make model, 2026-12-23 07:40 UTC (runs/model.md)
+.. list-table:: Model against the extracted core at the model's code; make model, 2026-12-24 01:21 UTC (runs/model.md)
    :header-rows: 1
 
    * - Figure
@@ -209,40 +215,40 @@ corners, 2026-12-23 09:21 to 09:42 UTC).
      - ff_cold
    * - Code
      -
-     - 8
+     - 7
      - 12
      - 11
-     - 4
+     - 3
    * - Model THD (dBc)
      -
-     - -54.48
-     - -60.57
-     - -54.93
-     - -49.41
+     - -54.51
+     - -60.72
+     - -54.96
+     - -49.78
    * - Transistor THD (dBc)
      -
-     - -55.92
-     - -60.89
-     - -55.42
-     - -51.82
+     - -56.52
+     - -61.09
+     - -55.48
+     - -52.42
    * - Agreement (dB)
      - at most 3
-     - 1.44
-     - 0.32
-     - 0.49
-     - 2.41
+     - 2.01
+     - 0.37
+     - 0.52
+     - 2.64
    * - Model amplitude (dB re 200 mVpp)
      -
-     - -0.026
-     - -0.272
-     - -0.115
-     - -0.072
+     - -0.643
+     - -0.249
+     - -0.091
+     - -0.947
    * - Transistor amplitude (dB re 200 mVpp)
      -
-     - -0.134
-     - -0.133
-     - +0.033
-     - -0.316
+     - -0.621
+     - -0.105
+     - +0.067
+     - -0.977
 
 The sequencer's own figures come from its Icarus bench and its flow (signoff sim of the logic bench,
 2026-12-22 15:33 UTC, and of the flow bench, 17:05 UTC), and from the reset bench, which runs the
@@ -296,7 +302,7 @@ program prints ``code = N``, ``measurements = M`` and each measured amplitude, a
 status 2 and a message that names the line for a malformed file or a missing code. In the tone
 bench the same search drives whole-circuit transients on the schematic core. At tt it measures
 codes 8, 3, 11, 6, 9 and 7 and chooses code 8 (runs/tone_tt.md, signoff sim of the tone bench,
-2026-12-23 07:34 UTC). Each measurement took 4.4 to 5.7 CPU minutes there, so ``make tone`` takes
+2026-12-24 00:11 UTC). Each measurement took 3.5 to 4.8 CPU minutes there, so ``make tone`` takes
 about 40 minutes. It shows each measurement as it finishes.
 
 Error and noise model
@@ -317,38 +323,40 @@ at a code and reference.
 The model bench takes every parameter from block simulations at the corner and runs one
 whole-circuit transient at the code of the model's amplitude peak. The clocked steps, the fold
 stages, the held full scale and the noise are simulated at that code. The unit's cubic follows its
-tail current. At the model's code its a3/a1 is -0.82 /V^2 at ss_hot and -4.36 /V^2 at ff_cold (HD3
-at 112 mV peak of -51.8 and -37.3 dB), and the model's third harmonic is -60.68 and -49.41 dBc
-there against -60.91 and -51.83 dBc of the transistors (runs/model.md, make model, 2026-12-23
-07:40 UTC).
+tail current. At the model's code its a3/a1 is -0.82 /V^2 at ss_hot and -4.85 /V^2 at ff_cold (HD3
+at 112 mV peak of -51.8 and -36.4 dB), and the model's third harmonic is -60.79 and -49.79 dBc
+there against -61.12 and -52.44 dBc of the transistors (runs/model.md, make model, 2026-12-24
+01:21 UTC). The model's code is its own amplitude peak, 7 at tt and 3 at ff_cold, where the
+search on the schematic chose 8 and 4.
 
 Amplitude sweep
 ~~~~~~~~~~~~~~~
 
 ``make sweep`` runs the model at each corner's model code with the reference pair scaled for tones
 of 25 to 400 mVpp, and puts whole-circuit transients of the extracted core beside it at the
-references of 50, 200, 300 and 400 mVpp (runs/sweep.md and runs/sweep.csv, 2026-12-23 09:08 UTC,
-on the parameters of make model at 07:30 to 07:34 UTC). At 200 mVpp the two agree within 2.5 dB at
-every corner. At 50 mVpp the transistors show -64.1 to -67.4 dBc against -68.3 to -69.8 dBc in the
-model, so a distortion floor that does not fall with the signal is not all in the model.
+references of 50, 200, 300 and 400 mVpp (runs/sweep.md and runs/sweep.csv, make sweep from
+2026-12-24 01:26 UTC, on the parameters of make model at 01:09 to 01:14 UTC). At 200 mVpp the two
+agree within 2.8 dB at every corner, and at 50 mVpp within 1.6 dB (-67.8 to -70.1 dBc for the
+transistors, -67.7 to -70.4 dBc for the model).
 
 The largest amplitude is 300 mVpp at tt, ss_hot and ff_cold, where every bin off the tone's
-multiples stays below -60 dBc (-66.9, -69.1 and -72.4 dBc), and 200 mVpp at ss_cold. At ss_cold
-the 300 mVpp tone is still settling in the bench's window from 650 ns, where its sidebands at 15
-and 25 MHz reach -45.8 dBc. A longer record of the same run falls below -60 dBc from 1 us and to
--78.1 dBc from 1.25 us (a scratch run of the sweep's transient to 1.45 us, 2026-12-23 09:50 UTC),
-so the tone settles there, about twice as slowly as the bench allows. At 400 mVpp the tone breaks up there (transistors
-327.35 mVpp with a 15 MHz spur at -22.89 dBc, the model 69.40 mVpp), and the tone compresses at
-every corner.
+multiples stays below -60 dBc (-70.5, -69.1 and -73.4 dBc), and 200 mVpp at ss_cold. At ss_cold the
+300 mVpp tone is still settling in the bench's window from 650 ns, where its sideband at 15 MHz
+reaches -44.7 dBc. A longer record of the same run falls below -60 dBc from 1.05 us and to -74.4 dBc
+from 1.25 us (a scratch run of the sweep's transient to 1.45 us, 2026-12-24 02:06 UTC), so the tone
+settles there, about twice as slowly as the bench allows. At 400 mVpp the tone breaks up there
+(transistors 325.04 mVpp with a 15 MHz spur at -22.32 dBc, the model 66.27 mVpp), and the tone
+compresses at every corner.
 
 Step-error Monte Carlo
 ~~~~~~~~~~~~~~~~~~~~~~
 
 ``make montecarlo`` draws 1,000 sets of held-state deviations at each corner from the covariance of
 the steps bench's 30 mismatch samples and runs the model on each at the model's code, with the code
-held (runs/montecarlo.md, 2026-12-23 09:42 UTC, on the parameters of make model at 07:30 to 07:34
-UTC). Nearly all of the spread is an offset common to every state, 302 to 373 nA sigma, which moves
-only the output's dc level. The steps' shape varies far less, so THD and SFDR hardly move.
+held (runs/montecarlo.md, make montecarlo from 2026-12-24 01:26 UTC, on the parameters of make
+model at 01:09 to 01:14 UTC). Nearly all of the spread is an offset common to every state, 376 to
+473 nA sigma, which moves only the output's dc level. The steps' shape varies far less, so THD and
+SFDR hardly move.
 
 .. list-table:: Model over 1,000 mismatch draws of the step currents, at the model's code
    :header-rows: 1
@@ -359,23 +367,26 @@ only the output's dc level. The steps' shape varies far less, so THD and SFDR ha
      - ss_cold
      - ff_cold
    * - Amplitude, nominal and sigma (dB)
-     - -0.026, 0.069
-     - -0.272, 0.041
-     - -0.115, 0.066
-     - -0.072, 0.082
+     - -0.643, 0.061
+     - -0.249, 0.041
+     - -0.091, 0.067
+     - -0.947, 0.071
    * - THD, nominal and worst (dBc)
-     - -54.48, -53.96
-     - -60.57, -60.35
-     - -54.93, -54.49
-     - -49.41, -48.66
+     - -54.51, -53.85
+     - -60.72, -60.35
+     - -54.96, -54.38
+     - -49.78, -48.96
    * - Draws within 0.5 dB of 200 mVpp
+     - 7
      - 1,000
      - 1,000
-     - 1,000
-     - 1,000
+     - 0
 
-The amplitude figures are at one code for every draw. On silicon the trim program searches each die,
-so a die whose step currents move its amplitude picks another code.
+The amplitude figures are at one code for every draw, the model's code. At tt and ff_cold that is
+code 7 and code 3, one below the trim search's choice, where the nominal amplitude is already -0.64
+and -0.95 dB, so few or no draws land within 0.5 dB there. The spread itself is 0.04 to 0.07 dB
+sigma. On silicon the trim program searches each die, so a die whose step currents move its
+amplitude picks another code.
 
 Design
 ------
@@ -398,8 +409,9 @@ peak current into the integrating capacitor, about 17 uA at the slow corners, so
 cannot be made quiet by starving them, and the capacitance is held at about 1.5 pF per side. Under
 each integrator node the cascode and the pull-down need about 0.375 V at 105 C against a trough of
 0.35 V, and a resistor in place of the pull-down costs the integrator gain, so the pull-downs sit
-in weak inversion. Over the node the fold node has about 70 mV to share between the common gates'
-vdsat and the pairs' drains at fast PMOS and 105 C, less than the signal swing.
+in weak inversion. Over the node the common gates and the pairs share about 30 mV beyond their
+vdsat at fast PMOS and 105 C with no signal, less than the signal swing (operating points of the
+schematic, 2026-12-23 23:37 UTC).
 
 The design aims are closed in one table, at each corner's trimmed code and at the crossings. The
 integrator gain is Gm over each node's loss conductance at 1 kHz, and the margin is the least
@@ -410,7 +422,7 @@ mV, SFDR after trim of at least 55 dB, THD after trim of at most -55 dBc at tt, 
 380 uVrms. At a crossing where the tone bench's search on the schematic chose another code than the
 ac record, the table gives both.
 
-.. list-table:: Design table. Gain, Q and common mode from the ac record (corners, make ac, 2026-12-23 08:42 UTC) and the crossings record (make crossings, 09:08 UTC), schematic; margin from the op record (make op, 09:15 UTC) and the crossings record; THD, SFDR and amplitude after trim on the extracted core from the tone bench (corners, signoff sim, 07:34 UTC) and the crossings record; noise from make noise, 2026-12-23 09:24 UTC, schematic
+.. list-table:: Design table. Gain, Q and common mode from the ac record (corners, make ac, 2026-12-23 23:50 UTC) and the crossings record (make crossings, 2026-12-24 01:32 UTC), schematic; margin from the op record (make op, 2026-12-24 01:41 UTC) and the crossings record; THD, SFDR and amplitude after trim on the extracted core from the tone bench (corners, signoff sim, 2026-12-24 00:11 UTC) and the crossings record; noise from make noise, 2026-12-24 00:55 UTC, schematic
    :header-rows: 1
 
    * - Corner (code)
@@ -422,92 +434,116 @@ ac record, the table gives both.
      - Amplitude after trim (dB)
      - Noise (uVrms)
    * - tt (8)
-     - 462 / 294
-     - 5.035 (+0.7%)
+     - 454 / 294
+     - 5.032 (+0.6%)
      - +0.9 / +1.0
-     - 37.4 (fold pull-downs), 13
-     - -55.92, 55.93
-     - -0.13
-     - 403.5
+     - 29.3 (fold common gates), 13
+     - -56.14, 56.18
+     - -0.14
+     - 404.2
    * - ss_hot (12)
-     - 335 / 220
-     - 4.991 (-0.2%)
-     - +1.3 / +1.6
-     - 7.8 (fold pull-downs), 130
-     - -60.89, 60.91
-     - -0.13
-     - 435.3
+     - 344 / 223
+     - 5.001 (+0.0%)
+     - +1.3 / +1.5
+     - 7.3 (unit centre tails), 134
+     - -61.09, 61.12
+     - -0.11
+     - 435.5
    * - ss_cold (11)
-     - 611 / 345
-     - 5.013 (+0.3%)
+     - 626 / 347
+     - 5.020 (+0.4%)
      - +1.0 / +1.2
-     - 40.1 (fold pull-downs), 5
-     - -55.42, 55.45
-     - +0.03
-     - 371.8
-   * - ff_cold (4)
-     - 499 / 304
-     - 5.017 (+0.3%)
-     - +0.4 / +0.6
-     - 9.8 (unit pairs), 57
-     - -51.82, 51.83
-     - -0.32
-     - 404.6
+     - 40.5 (fold pull-downs), 5
+     - -55.48, 55.51
+     - +0.07
+     - 371.9
+   * - ff_cold (3, tone 4)
+     - 422 / 294
+     - 4.909 (-1.8%)
+     - +0.5 / +0.6
+     - 17.0 (fold common gates), 45
+     - -52.38, 52.40
+     - -0.37
+     - 404.1
    * - ss, 0 C, 1.14 V, fast passives (5, tone 6)
-     - 422 / 300
-     - 5.176 (+3.5%)
+     - 428 / 302
+     - 5.181 (+3.6%)
      - +1.2 / +1.4
-     - 34.3 (fold pull-downs), 11
-     - -50.73, 50.74
-     - +0.17
+     - 34.6 (fold pull-downs), 9
+     - -50.68, 50.69
+     - +0.21
      - not run
    * - ff, 105 C, 1.14 V, slow passives (12)
-     - 345 / 198
-     - 4.893 (-2.1%)
+     - 342 / 200
+     - 4.884 (-2.3%)
      - +0.8 / +0.8
      - -34.5 (pull-down bias diode), 75
-     - -59.24, 59.26
-     - -0.35
+     - -59.55, 59.59
+     - -0.36
      - not run
    * - ss, 105 C, 1.14 V, fast passives (6, tone 7)
-     - 240 / 187
-     - 5.181 (+3.6%)
-     - +1.6 / +1.8
-     - 0.0 (fold pull-downs), 67
-     - -57.32, 57.34
-     - +0.12
+     - 244 / 189
+     - 5.187 (+3.7%)
+     - +1.5 / +1.8
+     - 0.5 (fold pull-downs), 70
+     - -57.40, 57.43
+     - +0.15
      - not run
-   * - tt, slow passives (11)
-     - 545 / 311
-     - 4.890 (-2.2%)
-     - +0.9 / +1.0
-     - 40.0 (fold pull-downs), 9
-     - -57.88, 57.91
-     - -0.32
+   * - tt, slow passives (10, tone 11)
+     - 497 / 303
+     - 4.843 (-3.1%)
+     - +0.8 / +1.0
+     - 36.1 (fold common gates), 9
+     - -58.22, 58.28
+     - -0.34
      - not run
    * - tt, fast passives (5)
-     - 395 / 276
-     - 5.116 (+2.3%)
+     - 389 / 275
+     - 5.114 (+2.3%)
      - +0.9 / +1.1
-     - 33.3 (fold common gates), 33
-     - -53.15, 53.16
-     - -0.15
+     - 23.6 (fold common gates), 13
+     - -53.23, 53.25
+     - -0.13
      - not run
    * - sf, 105 C, 1.14 V (9)
-     - 263 / 186
-     - 5.145 (+2.9%)
+     - 264 / 187
+     - 5.143 (+2.9%)
      - +1.6 / +1.7
-     - -12.4 (unit pairs), 70
-     - -57.98, 57.99
+     - -13.3 (fold common gates), 70
+     - -58.22, 58.23
      - +0.05
      - not run
    * - fs, 105 C, 1.14 V (9)
-     - 318 / 219
-     - 5.011 (+0.2%)
+     - 324 / 220
+     - 5.016 (+0.3%)
      - +0.6 / +0.9
-     - -17.9 (pull-down bias diode), 72
-     - -59.49, 59.50
-     - -0.19
+     - -17.9 (pull-down bias diode), 74
+     - -59.60, 59.66
+     - -0.16
+     - not run
+   * - ff, 105 C, 1.26 V, fast passives (6)
+     - 271 / 178
+     - 5.111 (+2.2%)
+     - +0.4 / +0.6
+     - -40.0 (unit pairs), 75
+     - -55.88, 55.92
+     - -0.03
+     - not run
+   * - tt, 105 C, 1.26 V (8, tone 9)
+     - 307 / 206
+     - 4.972 (-0.6%)
+     - +1.0 / +1.1
+     - -6.4 (unit pairs), 71
+     - -59.30, 59.40
+     - -0.17
+     - not run
+   * - ss, 105 C, 1.26 V, slow passives (12)
+     - 354 / 227
+     - 4.900 (-2.0%)
+     - +1.6 / +1.6
+     - 18.8 (fold pull-downs), 68
+     - -61.05, 61.16
+     - -0.30
      - not run
 
 Q, the common modes and the amplitude meet their aims at every corner and crossing, and Q rises
@@ -515,20 +551,20 @@ monotonically with the code at each. Every amplitude peak lies inside codes 2 to
 crossings record), and the trim search lands within 0.5 dB of its peak in at most six
 measurements on every corner's ac curve with f0 shifted by up to 7% either way, except at ss_hot
 shifted down by 7%, where the peak moves to code 15 (tests/test_trim_shift.py). The integrator gain
-of y falls to 186 to 198 at the three hot crossings with fast PMOS or fast passives. The returns'
-rppd drops 0.198 V at ss_hot and 0.217 V with fast transistors hot and slow passives at code 15
-(op record). Unit HD3 at 112 mV peak is -37.2 dB at ff_cold's trimmed code against an aim of -45
-dB (gm record), and SFDR is lowest where the unit's HD3 is worst, at ff_cold and at the two
-crossings with fast passives and low codes (HD3 -36.5 and -39.1 dB, crossings record).
+of y falls to 178 to 189 at the three hot crossings with fast PMOS or fast passives. The returns'
+rppd drops 0.198 V at ss_hot, 0.209 V with slow transistors at 105 C and 1.26 V, and 0.217 V with
+fast transistors hot and slow passives at code 15 (op record). Unit HD3 at 112 mV peak is -36.2 dB
+at ff_cold's trimmed code against an aim of -45 dB (gm record), and SFDR is lowest where the unit's
+HD3 is worst, at ff_cold and at the two crossings with fast passives and low codes (HD3 -36.5 and
+-39.1 dB, crossings record).
 These, the margin and the noise stand in signoff/pending.
 
 With 2.55 uA of extra sink or source at every pull-down, 3.3 sigma of the spread measured at
-ss_hot code 14, both common modes stay within 15 mV of vcm at every corner at codes 1 to 14, and
-the common-mode loops keep 65.9 degrees of phase margin or more there (cmfb bench at every corner,
-2026-12-23 09:03 to 11:16 UTC). At ss_hot that run read code 14 with extra sink a whole turn
-high, and the bench now takes the crossing's phase into -360 to 0 degrees (design failures). The macro draws 0.851 mW at
-tt from both supplies (power-up bench, 2026-12-23 09:03 UTC). Of the 652.1 uA from vdda the buffer
-takes 174.3 uA, the units 147.6 uA, the bias 122.9 uA and the fold stages 105.4 uA (op record).
+ss_hot code 14, both common modes stay within 2.6 mV of vcm at every corner at codes 1 to 14, and
+the common-mode loops keep 64.6 degrees of phase margin or more there (cmfb bench at every corner,
+2026-12-24 00:16 to 01:01 UTC). The macro draws 0.846 mW at tt from both supplies (power-up bench,
+2026-12-23 23:45 UTC). Of the 648.1 uA from vdda the buffer takes 174.1 uA, the units 147.6 uA, the
+bias 119.0 uA and the fold stages 105.4 uA (op record).
 
 The filter
 ~~~~~~~~~~
@@ -540,31 +576,34 @@ and GmD ten each. A unit is eight cells of the input array: a PMOS pair (3.84 um
 47.5 um rppd degeneration is split in two halves. A third of the tail current feeds each source
 through split tails, and two thirds feed the centre tap, where their noise reaches both sources
 alike and leaves the differential output. The unit current tunes Gu with an exponent of 0.37 to
-0.46, and its HD3 at 112 mV peak is -37.2 dB at ff_cold and -43.2 to -51.9 dB elsewhere (gm record).
+0.47, and its HD3 at 112 mV peak is -36.2 dB at ff_cold and -43.2 to -51.9 dB elsewhere (gm record).
 
-The pair currents of each node meet at a fold node near 0.6 V, where a degenerated PMOS source adds
-25 uA at 27 C and one long return takes the tail currents back out. The return's rppd drops at most
-0.2 V at code 15 with slow passives, and its narrow channel takes the rest of the room, so the
-returns stay saturated through code 15 at every corner. The fold node is set by a replica of the
-common gates on a supply divider, not by a PMOS threshold, so it stays near 0.6 V from fast to slow
-transistors. PMOS common gates carry the branch and the signal down into the integrator node, which
+The pair currents of each node meet at a fold node about 0.2 V above vcm, where a degenerated PMOS
+source adds 25 uA at 27 C and one long return takes the tail currents back out. The return's rppd
+drops up to about 0.2 V at code 15 with slow passives (0.198 to 0.217 V, op record), and its narrow
+channel takes the rest of the room, so the returns stay saturated through code 15 at every corner.
+The fold node is set by a replica of the common gates on a divider from a copy of the pairs' sources
+to vcm. It sits 0.17 to 0.23 V above the integrator nodes, follows a seventh of the PMOS threshold
+and does not follow the supply, because fast pairs at 105 C and 1.26 V would otherwise sit in triode
+and their gate-drain capacitance would raise Q. The divider returns 3.8 to 5.3 uA into vcm (op
+record). PMOS common gates carry the branch and the signal down into the integrator node, which
 cascoded NMOS pull-downs hold. Fourteen fingers of each pull-down are fixed; the common-mode loop
 drives the rest, which idles at 5 uA or more at every corner and code. The loop's detector pairs
-feed a diode, and a slow second pair integrates the remaining common-mode error into the same
-diode, so the node pairs stay within 2 mV of vcm at every trimmed code (ac record) and within 15 mV
-with 2.55 uA of extra sink or source at every pull-down (cmfb bench).
+feed a diode, and a slow second pair integrates the remaining common-mode error into the same diode,
+so the node pairs stay within 2 mV of vcm at every trimmed code (ac record) and within 15 mV with
+2.55 uA of extra sink or source at every pull-down (cmfb bench).
 
 The fold pole's lag is cancelled by two leads. A 23.7 um square cmim from the opposite node drives
 the gate of an NMOS in strong inversion whose drain and source sit on the pull-down cascode's
 source, so its gate capacitance injects a current into the node through the cascode; this lead
 follows the transistors. Its gate is charged from the supply by a diode and then floats. A 73 ohm
 rppd in series with each integrating capacitor adds a lead that follows the passives. Q is within
-0.7% of 5 at every corner's trimmed code and rises monotonically with the code (ac record).
+1.8% of 5 at every corner's trimmed code and rises monotonically with the code (ac record).
 
 The bias moves binary segments of 1, 2, 4 and 8 units between the input and the output side of one
 NMOS mirror over 10 fixed units on the input side and 23 on the output side, so the unit current is
 iref (23 + code) / (25 - code). The current steps grow with the code as the units' tuning exponent
-falls, so each code moves f0 by 3.5 to 3.9% at the four corners, and every corner's and crossing's
+falls, so each code moves f0 by 3.2 to 3.9% at the four corners, and every corner's and crossing's
 amplitude peak lies inside codes 2 to 13 (ac record, crossings record). The buffer's PMOS followers
 run at 80 uA each, with HD3 at 300 mVpp of -67.5 to -75.2 dBc over the corners (a transient of the
 buffer alone into its load, 2026-12-23 06:38 UTC, which is not a committed bench).
@@ -602,9 +641,9 @@ schematic (signoff/locsine_tvt.toml).
 Not met
 -------
 
-One row of the specification is open. The output noise is 403.5, 435.3 and 404.6 uVrms at tt,
-ss_hot and ff_cold against 400 (make noise, 2026-12-23 09:24 UTC), after three circuits and three
-recorded attempts of the second revision (design failures). The fold pull-downs give 28 to 33% of
+One row of the specification is open. The output noise is 404.2, 435.5 and 404.1 uVrms at tt,
+ss_hot and ff_cold against 400 (make noise, 2026-12-24 00:55 UTC), after three circuits and three
+recorded attempts of the second revision (design failures). The fold pull-downs give 28 to 34% of
 the noise power. They must carry the fold branch above the peak integrating current, they sit in
 weak inversion under their cascodes for headroom at 105 C, and an rppd in their place costs the
 integrator gain, while the capacitance is held at about 1.5 pF per side.
@@ -612,11 +651,12 @@ integrator gain, while the capacitance is held at about 1.5 pF per side.
 Design aims that stay open, each with its figure in signoff/pending and in the design table:
 
 * Devices under 50 mV beyond vdsat at the signal peaks at every corner and crossing.
-* Unit HD3 at 112 mV peak of -37.2 dB at ff_cold against -45 dB, and with it SFDR of 51.83 dB at
+* Unit HD3 at 112 mV peak of -36.2 dB at ff_cold against -45 dB, and with it SFDR of 52.40 dB at
   ff_cold against 55 dB.
-* y's integrator gain of 186 to 198 at three hot crossings against 200.
-* The returns' drop of 0.217 V at code 15 with fast transistors hot and slow passives against 0.2 V.
-* The tone at 300 mVpp at ss_cold, whose sidebands reach -45.8 dBc against -60 dBc in the
+* y's integrator gain of 178 to 189 at three hot crossings against 200.
+* The returns' drop at code 15 of 0.217 V with fast transistors hot and slow passives and 0.209 V
+  with slow transistors at 105 C and 1.26 V, against 0.2 V.
+* The tone at 300 mVpp at ss_cold, whose sideband reaches -44.7 dBc against -60 dBc in the
   bench's window, because it settles only after about 1 us.
 * The power-up tone, which still rises by about 5% between 600 and 900 ns at tt while the
   phase-lead gates settle.
@@ -627,25 +667,25 @@ Plots
 .. image:: tone_spectrum.png
 
 Trimmed tone at tt with the extracted core, code 8, 4 periods from 650 ns (runs/tone_tt.md and
-runs/tone_spectrum_tt.csv, signoff sim of the tone bench, 2026-12-23 07:34 UTC).
+runs/tone_spectrum_tt.csv, signoff sim of the tone bench, 2026-12-24 00:11 UTC).
 
 .. image:: amplitude_code.png
 
 Tone amplitude against code at each corner, estimated from the ac response of the schematic with
-every input unit on (runs/ac.md, make ac, 2026-12-23 08:42 UTC), with the trim search's transient
+every input unit on (runs/ac.md, make ac, 2026-12-23 23:50 UTC), with the trim search's transient
 measurements of the schematic core marked at each corner (runs/tone_CORNER.md, signoff sim of the
-tone bench at the four corners, 07:34 UTC). The ac estimate sits up to about 0.5 dB under the
-transient.
+tone bench at the four corners, 2026-12-24 00:11 UTC). The ac estimate sits up to about 0.5 dB under
+the transient.
 
 .. image:: f0_q_code.png
 
-f0 and Q against code at each corner, schematic (runs/ac.md, make ac, 2026-12-23 08:42 UTC). The
+f0 and Q against code at each corner, schematic (runs/ac.md, make ac, 2026-12-23 23:50 UTC). The
 band marks Q within 4% of 5.
 
 .. image:: noise_density.png
 
 Differential output noise density at each corner's code, .noise estimate with the clock stopped
-(runs/noise_density.csv, make noise, 2026-12-23 09:24 UTC).
+(runs/noise_density.csv, make noise, 2026-12-24 00:55 UTC).
 
 .. image:: tvt_layout.png
 
@@ -654,7 +694,7 @@ The drawn time-variant transconductor (make layout-png).
 .. image:: thd_amplitude.png
 
 THD against the tone's amplitude at each corner's model code, from the model, with the transistor
-points of the extracted core (runs/sweep.csv, make sweep, 2026-12-23 09:08 UTC). A cross marks a
+points of the extracted core (runs/sweep.csv, make sweep from 2026-12-24 01:26 UTC). A cross marks a
 model point whose largest spur is above the tone.
 
 The curves are made by ``make plots`` from the records in runs/.

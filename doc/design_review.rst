@@ -180,8 +180,7 @@ the biquad answers rows 16 to 22 and 28; the model, flow and drawn-core rows are
    * - Fast transistors at 105 C, 1.14 V and slow passives put the fold nodes at 0.536 V, with the
        returns, common gates and pull-downs out of saturation and integrator gains of 39 and 48.
      - blocks the rows at a legal crossing
-     - The fold node is held near 0.6 V by a common-gate replica on a supply divider, whatever the
-       PMOS threshold.
+     - The fold node is held by a common-gate replica on a divider, whatever the PMOS threshold.
      - crossings record (ac, op and the trimmed tone)
    * - Q followed neither passive corner: -8.6% at tt with slow passives, +3.7% and +0.574 dB after
        trim at ss_hot with fast passives.
@@ -237,3 +236,7 @@ the biquad answers rows 16 to 22 and 28; the model, flow and drawn-core rows are
      - Each code's measures are destroyed before it is measured, and a code without a crossing
        stops the run with an error.
      - cmfb bench
+   * - At ff, 105 C, 1.26 V pairs in triode raised Q 6.9%, +0.49 dB after trim.
+     - amplitude row 0.01 dB from failing
+     - Fold node referred to vcm and the pairs, not the supply.
+     - row amplitude_ff_hot_high; crossings record

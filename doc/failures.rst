@@ -384,3 +384,23 @@ unwraps the phase point by point, and it added a whole turn where the phase swin
 crossing. The bench now takes the crossing's phase into -360 to 0 degrees, so a lag past -180 still
 gives a negative margin. The same point then gives 65.9 degrees (a rerun of that code and offset
 alone, 11:20 UTC), between the 66.9 and 67.5 degrees of the other two offsets.
+
+Q with fast transistors hot at 1.26 V
+-------------------------------------
+
+With fast transistors and passives at 105 C and 1.26 V the tone bench chose code 8 on the schematic
+and the extracted core gave +0.486 dB, 0.014 dB inside the amplitude row (signoff sim of the tone
+bench at ff_cold taken to 105 C, 2026-12-23 23:01 to 23:28 UTC). Q was 5.343 (+6.9%) at the ac
+sweep's trimmed code 7 there, against 5.131 at 1.14 V (scratch ac sweeps, 23:03 UTC). The fold
+node hung from a supply tap and rose 41 mV from 1.14 to 1.26 V, while the pairs' sources, vcm plus
+a low PMOS threshold, rose 14 mV. The unit pairs sat 18 mV in triode with no signal and their
+gate-drain capacitance grew from 0.15 fF at ff_cold to 1.85 fF a side (operating points, 23:05
+UTC), which added 1.2 degrees to the loop's lag at 20 MHz (node admittances, 23:04 UTC). With the
+tap fed from a fixed 1.14 V in a scratch netlist, Q fell to 5.123 at code 6 (23:06 UTC). The
+divider now runs from a copy of the pairs' sources to vcm, so the fold node follows vcm and a
+seventh of the PMOS threshold but not the supply, and it returns about 4.5 uA into vcm. At the
+crossing the pairs keep 9 mV with no signal (operating points, 23:37 UTC), Q is 5.111 (+2.2%) at
+code 6 and the tone after trim is -0.034 dB (crossings record, make crossings, 2026-12-24 01:32
+UTC). Typical and slow transistors at 105 C and 1.26 V gave -0.006 and -0.225 dB before the change
+(the same signoff sim runs) and give -0.172 and -0.297 dB now. The noise at ss_hot moved from 435.3
+to 435.5 uVrms (make noise, 00:55 UTC).

@@ -84,14 +84,23 @@ xmn6c vbnc vbnc kn vss sg13_lv_nmos w=10u l=1.5u as=3.4p ad=3.4p ps=20.68u pd=20
 xrna vdd kn vss rppd w=0.5e-6 l=158.8e-6
 xrnb kn vss vss rppd w=0.5e-6 l=20.1e-6
 
-* common-gate bias: a common-gate replica at 0.4 of the current hangs from a supply divider that
-* nine ptat fingers lift by 1.25 uA over its 36 kohm, so the fold nodes sit near 0.6 V at every corner,
-* whatever the pmos threshold. Between the common gates' vdsat and the pairs' drains there is about
-* 70 mV to share at fast pmos and 105 C, so the fold node sits low enough for the pairs to keep it.
-* The replica's 10 uA sink pulls the common gates' gates down from the supply ramp within 100 ns; it
+* common-gate bias: a common-gate replica at 0.4 of the current hangs from a divider between vcm and
+* a copy of the unit pairs' sources, which nine ptat fingers lift by 1.25 uA over its 36 kohm. The
+* fold nodes then sit 0.17 to 0.23 V above the integrator nodes and follow the pairs' threshold by a
+* seventh of it. They do not follow the supply, because at 1.26 V fast pairs at 105 C would go into
+* triode, where their gate-drain capacitance raises Q. The divider returns 3.8 to 5.3 uA into vcm.
+* At fast pmos and 105 C the common gates and the pairs share about 30 mV beyond their vdsat. The
+* replica's 10 uA sink pulls the common gates' gates down from the supply ramp within 100 ns; it
 * copies iref, because the pull-down bias takes microseconds to charge its gates.
-xrfa vdd vfd vss rppd w=0.5e-6 l=181.1e-6
-xrfb vfd vss vss rppd w=0.5e-6 l=117e-6
+
+* copy of the pairs' sources, two ptat fingers into sixteen pair cells: the low current density
+* keeps its source saturated at ss_hot
+xmfr vfr vbpt vdd vdd sg13_lv_pmos w=4u l=2u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
+xmfq vss vcm vfr vfr sg13_lv_pmos w=7.68u l=1u ng=16 as=1.6896p ad=1.4592p ps=16.88u pd=13.76u
+
+* divider and replica
+xrfa vfr vfd vss rppd w=0.5e-6 l=501e-6
+xrfb vfd vcm vss rppd w=0.5e-6 l=82.9e-6
 xmfs vfd vbpt vdd vdd sg13_lv_pmos w=18u l=2u ng=9 as=3.72p ad=3.72p ps=23.72u pd=23.72u
 xmfv vbcg vbcg vfd vdd sg13_lv_pmos w=32u l=0.3u ng=8 as=7.28p ad=6.08p ps=43.64u pd=35.04u
 xmc4 vbcg iref vss vss sg13_lv_nmos w=8u l=4u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u

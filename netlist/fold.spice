@@ -1,6 +1,6 @@
 * fold stage of one integrator node pair, with its phase lead
-* the pair currents meet at fp/fn, 0.59 to 0.63 V whatever the pmos threshold, above the integrator
-* nodes op/on by the common gates' vdsat and the signal
+* the pair currents meet at fp/fn, 0.17 to 0.23 V above the integrator nodes op/on, room for the
+* common gates' vdsat and the signal
 
 .subckt locsine_fold fp fn op on lp ln vcmfb vbps vbcg vbnc vbnb vdd vss
 

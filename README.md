@@ -22,7 +22,7 @@ SystemVerilog synthesised to the kit's standard cells.
 ## Results
 
 The tone figures are from `signoff sim signoff/locsine.toml tone` at the four corners
-(2026-12-23 07:34 UTC, `runs/tone_CORNER.md`), on the netlists of this revision. The time-variant
+(2026-12-24 00:11 UTC, `runs/tone_CORNER.md`), on the netlists of this revision. The time-variant
 transconductor is drawn (`layout/tvt.tcl`), and its extracted netlist stands in the whole circuit
 in every bench except the trim search, which runs on the schematic as it will on silicon, and the
 noise estimate, which the specification takes from the schematic. Every other block is its
@@ -31,25 +31,28 @@ schematic. Corners: tt (1.2 V, 27 C), ss_hot (1.14 V, 105 C), ss_cold (1.14 V, 0
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | Netlist | Status |
 |---|---|---|---|---|---|---|---|
-| THD after trim (dBc) | at most -45 tt, -40 | -55.92 | -60.89 | -55.42 | -51.82 | extracted core | met |
-| amplitude after trim (dB re 200 mVpp) | within 0.5 | -0.13 | -0.13 | +0.03 | -0.32 | extracted core | met |
-| amplitude before trim, code 8 (dB) | | -0.52 | -6.40 | -4.64 | -4.90 | schematic | printed |
+| THD after trim (dBc) | at most -45 tt, -40 | -56.14 | -61.09 | -55.48 | -52.38 | extracted core | met |
+| amplitude after trim (dB re 200 mVpp) | within 0.5 | -0.14 | -0.11 | +0.07 | -0.37 | extracted core | met |
+| amplitude before trim, code 8 (dB) | | -0.53 | -6.42 | -4.64 | -5.13 | schematic | printed |
 | trim code chosen, measurements | at most 6 | 8, 6 | 12, 6 | 11, 6 | 4, 6 | schematic search | met |
-| SFDR after trim (dB) | stretch, at least 50 | 55.93 | 60.91 | 55.45 | 51.83 | extracted core | met |
-| output noise, 10 kHz to 200 MHz (uVrms) | at most 400 | **403.5** | **435.3** | 371.8 | **404.6** | schematic | open |
-| tone at code 8 after power-up (mVpp), SINAD (dB) | 178 to 224 at tt, at least 30 | 190.11, 44.54 | 96.59, 47.42 | 118.28, 45.86 | 114.81, 54.38 | extracted core | met |
+| SFDR after trim (dB) | stretch, at least 50 | 56.18 | 61.12 | 55.51 | 52.40 | extracted core | met |
+| output noise, 10 kHz to 200 MHz (uVrms) | at most 400 | **404.2** | **435.5** | 371.9 | **404.1** | schematic | open |
+| tone at code 8 after power-up (mVpp), SINAD (dB) | 178 to 224 at tt, at least 30 | 190.15, 44.67 | 96.48, 47.48 | 118.36, 45.79 | 111.88, 55.20 | extracted core | met |
 | power-up to within 1 dB (ns) | at most 1000 | 450.8 | 300.8 | 350.8 | 250.8 | extracted core | met |
-| power, both supplies (mW) | at most 2.5 at tt | 0.851 | 0.929 | 0.700 | 0.882 | extracted core | met |
-| CM loop phase margin, least over codes 1 to 14 and sink offsets (deg) | at least 55 | 72.3 | 65.9 | 71.5 | 71.4 | extracted core | met |
-| step levels over 30 mismatch samples (%) | at most 5 | 1.17 to 1.35 | 1.19 to 1.34 | 1.16 to 1.36 | 1.16 to 1.36 | extracted core | met |
-| mismatch, 10 samples at tt (runs/mismatch.md, make mismatch, 2026-12-23 09:08 UTC) | | amplitude -0.21 to -0.04 dB, THD -56.15 to -55.24 dBc, code 8 in every sample | | | | extracted core | printed |
-| model THD against transistors (dB) | at most 3 | 1.44 | 0.32 | 0.49 | 2.41 | model, extracted core | met |
+| power, both supplies (mW) | at most 2.5 at tt | 0.846 | 0.926 | 0.696 | 0.875 | extracted core | met |
+| CM loop phase margin, least over codes 1 to 14 and sink offsets (deg) | at least 55 | 72.2 | 64.6 | 71.2 | 71.4 | extracted core | met |
+| step levels over 30 mismatch samples (%) | at most 5 | 1.18 to 1.40 | 1.20 to 1.39 | 1.17 to 1.42 | 1.17 to 1.41 | extracted core | met |
+| mismatch, 10 samples at tt (runs/mismatch.md, make mismatch from 2026-12-24 00:17 UTC) | | amplitude -0.29 to -0.02 dB, THD -56.14 to -54.13 dBc, code 8 in every sample | | | | extracted core | printed |
+| model THD against transistors (dB) | at most 3 | 2.01 | 0.37 | 0.52 | 2.64 | model, extracted core | met |
 | sequencer bench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | | RTL and kit cells | met |
 | sequencer reset entry, largest excursion of an off switch control (mV) | at most 500 | 239.5 | 200.6 | 199.0 | 225.8 | kit cells in SPICE | met |
 | sequencer setup, hold slack (ns), route violations | at least 0, 0 | 0.128, 0.191, 0 | | | | routed, slow and fast Liberty | met |
 
+The amplitude row also holds with fast transistors and passives at 105 C and 1.26 V, a crossing
+that no locked corner holds and that the project's own row `amplitude_ff_hot_high` judges: -0.03 dB
+after trim at code 6 (`runs/crossings.md`, `make crossings`, 2026-12-24 01:32 UTC, extracted core).
 The noise figure is an estimate from .noise with the clock stopped and the sequencer held at
-level 4, at the code of largest gain at 20 MHz (`make noise`, 2026-12-23 09:24 UTC); `runs/noise.md`
+level 4, at the code of largest gain at 20 MHz (`make noise`, 2026-12-24 00:55 UTC); `runs/noise.md`
 splits it by device role. The tone figures come from 4 whole periods after 650 ns, eight time
 constants of the biquad. The largest amplitude is 300 mVpp (datasheet, amplitude sweep).
 `signoff/pending` holds every open row and aim with its best figure, and `signoff/locsine_tvt.toml`
@@ -74,9 +77,9 @@ Two commands do all the set-up:
 Benches that no row locks write their records to `runs/`, each with the command and date that made
 it: `make ac` (f0, Q, tone gain, integrator gain and common mode at every code and corner), `make gm`
 (the unit transconductor), `make op` (least margin of every device over a whole-circuit transient,
-the current of each block at tt and the returns' drop at code 15), `make crossings` (ac, gm and op
+the current of each block at tt, the returns' drop at code 15 and the current into vcm), `make crossings` (ac, gm and op
 at the crossings of transistor, passive and supply corners, and the tone bench's trim search and
-trimmed tone at each, 30 minutes with `LOCSINE_WORKERS=7`), `make noise` (the noise split by device role) and `make mismatch` (the tone bench at tt
+trimmed tone at each, ten crossings in about two hours with `LOCSINE_WORKERS=4` beside other runs), `make noise` (the noise split by device role) and `make mismatch` (the tone bench at tt
 over 10 fixed-seed mismatch samples, each with its own trim). `make layout` draws the time-variant
 transconductor with Magic into `build/layout/`, and `make layout-png` draws its picture. `make flow`
 places and routes the sequencer with the kit's OpenROAD flow in `build/flow/` and prints its worst

@@ -1,6 +1,6 @@
 # sweep
 
-Made by `make sweep` on 2026-12-23 09:08 UTC. The parameters are read from build/model, where `make
+Made by `make sweep` on 2026-12-24 01:26 UTC. The parameters are read from build/model, where `make
 model` runs the model bench at each corner (`signoff sim signoff/locsine.toml model --corner
 tt,ss_hot,ss_cold,ff_cold --out build/model`). The transistor points use the models (header.spice)
 and cells (cells.spice, extracted core included) of the same runs, so both describe the same
@@ -17,7 +17,7 @@ The transistor points are whole-circuit transients of the tone bench at the mode
 references of the 50, 200, 300 and 400 mVpp targets, measured over 4 periods from 650 ns. The pair
 is set by a second `.param vref` after benches/reference.inc, because ngspice keeps the last
 definition of a name, and the start-up solution in each run's log shows it across vrefp and vrefn.
-The other targets have no transient. Up to 4 transients ran at once on one ngspice thread each, and
+The other targets have no transient. Up to 3 transients ran at once on one ngspice thread each, and
 their minutes are wall time. The largest spur is the highest bin of the record other than dc and the
 tone, harmonics included, and the largest bin off the harmonics is the highest bin that is no
 multiple of the tone. Up to 300 mVpp, the largest amplitude, that bin must stay below -60 dBc, and
@@ -28,74 +28,75 @@ Failures.
 
 | corner | model code | core | parameters written | model tone at the benches' pair (mVpp) |
 |---|---:|---|---|---:|
-| tt | 8 | extracted | 2026-12-23 07:30 UTC | 199.40 |
-| ss_hot | 12 | extracted | 2026-12-23 07:31 UTC | 193.83 |
-| ss_cold | 11 | extracted | 2026-12-23 07:34 UTC | 197.37 |
-| ff_cold | 4 | extracted | 2026-12-23 07:30 UTC | 198.35 |
+| tt | 7 | extracted | 2026-12-24 01:12 UTC | 185.72 |
+| ss_hot | 12 | extracted | 2026-12-24 01:11 UTC | 194.35 |
+| ss_cold | 11 | extracted | 2026-12-24 01:14 UTC | 197.91 |
+| ff_cold | 3 | extracted | 2026-12-24 01:09 UTC | 179.35 |
 
 ## Results
 
 | corner | code | target (mVpp) | reference (mV) | model tone (mVpp) | model THD (dBc) | model SFDR (dB) | model SINAD (dB) | transistor tone (mVpp) | transistor THD (dBc) | transistor SFDR (dB) |
 |---|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|
-| tt | 8 | 25 | 6.294 | 23.39 | -71.37 | 72.69 | 26.07 |  |  |  |
-| tt | 8 | 50 | 12.588 | 46.93 | -69.81 | 70.68 | 32.12 | 48.07 | -66.47 | 69.61 |
-| tt | 8 | 100 | 25.175 | 95.08 | -64.84 | 65.08 | 38.24 |  |  |  |
-| tt | 8 | 150 | 37.763 | 145.74 | -59.43 | 59.50 | 41.89 |  |  |  |
-| tt | 8 | 200 | 50.351 | 200.08 | -54.42 | 54.44 | 44.27 | 197.56 | -55.87 | 55.88 |
-| tt | 8 | 250 | 62.939 | 257.60 | -49.88 | 49.89 | 45.14 |  |  |  |
-| tt | 8 | 300 | 75.526 | 312.76 | -45.99 | 46.00 | 44.09 | 295.35 | -48.32 | 48.35 |
-| tt | 8 | 400 | 100.702 | 391.48 | -40.90 | 40.96 | 40.45 | 364.63 | -43.30 | 43.47 |
-| ss_hot | 12 | 25 | 6.475 | 24.51 | -70.04 | 71.39 | 25.86 |  |  |  |
-| ss_hot | 12 | 50 | 12.950 | 49.06 | -69.40 | 70.53 | 31.89 | 50.49 | -65.30 | 67.45 |
-| ss_hot | 12 | 100 | 25.899 | 98.53 | -67.01 | 67.61 | 37.94 |  |  |  |
-| ss_hot | 12 | 150 | 38.849 | 148.80 | -63.70 | 63.95 | 41.50 |  |  |  |
-| ss_hot | 12 | 200 | 51.799 | 200.26 | -60.13 | 60.23 | 44.00 | 203.28 | -60.46 | 60.48 |
-| ss_hot | 12 | 250 | 64.749 | 253.24 | -56.61 | 56.64 | 45.77 |  |  |  |
-| ss_hot | 12 | 300 | 77.698 | 307.94 | -53.16 | 53.18 | 46.73 | 304.72 | -53.85 | 53.91 |
-| ss_hot | 12 | 400 | 103.598 | 421.37 | -46.09 | 46.25 | 44.77 | 394.01 | -47.83 | 48.16 |
-| ss_cold | 11 | 25 | 6.358 | 24.02 | -69.47 | 71.12 | 27.08 |  |  |  |
-| ss_cold | 11 | 50 | 12.717 | 48.14 | -68.30 | 69.49 | 33.11 | 50.21 | -64.05 | 65.72 |
-| ss_cold | 11 | 100 | 25.434 | 97.08 | -64.24 | 64.65 | 39.19 |  |  |  |
-| ss_cold | 11 | 150 | 38.151 | 147.58 | -59.40 | 59.51 | 42.75 |  |  |  |
-| ss_cold | 11 | 200 | 50.868 | 200.19 | -54.69 | 54.72 | 45.00 | 203.49 | -55.18 | 55.21 |
-| ss_cold | 11 | 250 | 63.585 | 254.87 | -50.21 | 50.24 | 45.70 |  |  |  |
-| ss_cold | 11 | 300 | 76.302 | 310.35 | -45.80 | 45.93 | 44.20 | 303.37 | -44.38 | 45.26 |
-| ss_cold | 11 | 400 | 101.736 | 69.40 | -4.86 | -23.48 | -25.19 | 327.35 | -32.20 | 22.89 |
-| ff_cold | 4 | 25 | 6.327 | 23.07 | -71.65 | 72.88 | 25.91 |  |  |  |
-| ff_cold | 4 | 50 | 12.654 | 46.39 | -69.17 | 69.80 | 31.98 | 47.86 | -67.42 | 69.17 |
-| ff_cold | 4 | 100 | 25.308 | 94.75 | -61.78 | 61.88 | 38.16 |  |  |  |
-| ff_cold | 4 | 150 | 37.963 | 146.64 | -54.91 | 54.92 | 41.76 |  |  |  |
-| ff_cold | 4 | 200 | 50.617 | 200.05 | -49.24 | 49.25 | 43.37 | 194.35 | -51.67 | 51.68 |
-| ff_cold | 4 | 250 | 63.271 | 245.72 | -45.07 | 45.08 | 42.70 |  |  |  |
-| ff_cold | 4 | 300 | 75.925 | 278.94 | -42.23 | 42.24 | 41.12 | 267.20 | -45.18 | 45.19 |
-| ff_cold | 4 | 400 | 101.234 | 321.55 | -38.62 | 38.63 | 38.23 | 309.20 | -41.58 | 41.60 |
+| tt | 7 | 25 | 6.757 | 25.09 | -72.60 | 74.00 | 26.67 |  |  |  |
+| tt | 7 | 50 | 13.515 | 50.22 | -70.27 | 71.03 | 32.69 | 51.87 | -70.13 | 71.42 |
+| tt | 7 | 100 | 27.030 | 100.63 | -63.83 | 63.98 | 38.72 |  |  |  |
+| tt | 7 | 150 | 40.545 | 150.81 | -57.98 | 58.01 | 42.13 |  |  |  |
+| tt | 7 | 200 | 54.060 | 199.23 | -53.27 | 53.28 | 44.10 | 198.95 | -55.33 | 55.36 |
+| tt | 7 | 250 | 67.575 | 243.46 | -49.54 | 49.55 | 44.69 |  |  |  |
+| tt | 7 | 300 | 81.090 | 281.64 | -46.62 | 46.63 | 44.10 | 274.86 | -48.94 | 48.96 |
+| tt | 7 | 400 | 108.120 | 339.97 | -42.52 | 42.54 | 41.70 | 327.86 | -45.12 | 45.18 |
+| ss_hot | 12 | 25 | 6.457 | 24.52 | -71.15 | 72.19 | 25.86 |  |  |  |
+| ss_hot | 12 | 50 | 12.915 | 49.08 | -70.40 | 71.25 | 31.89 | 50.53 | -69.19 | 70.71 |
+| ss_hot | 12 | 100 | 25.829 | 98.55 | -67.66 | 68.08 | 37.94 |  |  |  |
+| ss_hot | 12 | 150 | 38.744 | 148.81 | -64.05 | 64.22 | 41.50 |  |  |  |
+| ss_hot | 12 | 200 | 51.659 | 200.23 | -60.30 | 60.36 | 44.00 | 203.39 | -60.68 | 60.71 |
+| ss_hot | 12 | 250 | 64.574 | 253.10 | -56.68 | 56.70 | 45.77 |  |  |  |
+| ss_hot | 12 | 300 | 77.488 | 307.56 | -53.20 | 53.20 | 46.72 | 304.74 | -53.86 | 53.92 |
+| ss_hot | 12 | 400 | 103.318 | 419.55 | -46.18 | 46.33 | 44.82 | 393.66 | -47.74 | 48.06 |
+| ss_cold | 11 | 25 | 6.341 | 24.03 | -70.89 | 72.20 | 27.08 |  |  |  |
+| ss_cold | 11 | 50 | 12.683 | 48.16 | -69.45 | 70.34 | 33.12 | 50.26 | -67.85 | 70.74 |
+| ss_cold | 11 | 100 | 25.366 | 97.11 | -64.79 | 65.06 | 39.20 |  |  |  |
+| ss_cold | 11 | 150 | 38.048 | 147.60 | -59.61 | 59.68 | 42.75 |  |  |  |
+| ss_cold | 11 | 200 | 50.731 | 200.15 | -54.77 | 54.78 | 45.01 | 203.71 | -55.28 | 55.31 |
+| ss_cold | 11 | 250 | 63.414 | 254.64 | -50.23 | 50.25 | 45.70 |  |  |  |
+| ss_cold | 11 | 300 | 76.097 | 309.71 | -45.82 | 45.96 | 44.21 | 302.96 | -44.08 | 44.67 |
+| ss_cold | 11 | 400 | 101.462 | 66.27 | -4.70 | -23.89 | -25.59 | 325.04 | -31.69 | 22.32 |
+| ff_cold | 3 | 25 | 6.998 | 25.59 | -71.61 | 72.99 | 26.82 |  |  |  |
+| ff_cold | 3 | 50 | 13.995 | 51.27 | -67.68 | 68.18 | 32.85 | 53.33 | -67.80 | 69.81 |
+| ff_cold | 3 | 100 | 27.991 | 102.83 | -59.21 | 59.28 | 38.86 |  |  |  |
+| ff_cold | 3 | 150 | 41.986 | 152.73 | -52.72 | 52.73 | 41.96 |  |  |  |
+| ff_cold | 3 | 200 | 55.981 | 196.30 | -48.04 | 48.04 | 42.92 | 194.68 | -50.75 | 50.77 |
+| ff_cold | 3 | 250 | 69.976 | 230.84 | -44.69 | 44.69 | 42.25 |  |  |  |
+| ff_cold | 3 | 300 | 83.972 | 257.54 | -42.21 | 42.21 | 40.93 | 253.29 | -45.05 | 45.06 |
+| ff_cold | 3 | 400 | 111.962 | 295.69 | -38.69 | 38.70 | 38.22 | 289.89 | -41.65 | 41.66 |
 
 ## Transients
 
 | corner | target (mVpp) | pair in the deck (mV) | pair at the pins (mV) | largest spur (MHz) | spur (dBc) | largest bin off the harmonics (dBc) | time points | minutes | folder |
 |---|---:|---:|---:|---:|---:|---:|---:|---:|---|
-| tt | 50 | 12.588 | 12.588 | 40 | -69.61 | -81.50 | 14707 | 6.4 | build/sweep/tt/50mvpp |
-| tt | 200 | 50.351 | 50.350 | 60 | -55.88 | -69.89 | 14707 | 6.5 | build/sweep/tt/200mvpp |
-| tt | 300 | 75.526 | 75.526 | 60 | -48.35 | -66.87 | 14707 | 6.9 | build/sweep/tt/300mvpp |
-| tt | 400 | 100.702 | 100.702 | 60 | -43.47 | -56.58 | 14707 | 6.5 | build/sweep/tt/400mvpp |
-| ss_hot | 50 | 12.950 | 12.950 | 40 | -67.45 | -76.87 | 13937 | 4.6 | build/sweep/ss_hot/50mvpp |
-| ss_hot | 200 | 51.799 | 51.799 | 60 | -60.48 | -71.66 | 13937 | 4.6 | build/sweep/ss_hot/200mvpp |
-| ss_hot | 300 | 77.698 | 77.698 | 60 | -53.91 | -69.05 | 13937 | 4.6 | build/sweep/ss_hot/300mvpp |
-| ss_hot | 400 | 103.598 | 103.598 | 60 | -48.16 | -58.56 | 13937 | 4.5 | build/sweep/ss_hot/400mvpp |
-| ss_cold | 50 | 12.717 | 12.717 | 40 | -65.72 | -75.73 | 14202 | 6.1 | build/sweep/ss_cold/50mvpp |
-| ss_cold | 200 | 50.868 | 50.868 | 60 | -55.21 | -66.86 | 14202 | 6.1 | build/sweep/ss_cold/200mvpp |
-| ss_cold | 300 | 76.302 | 76.302 | 60 | -45.26 | -45.80 | 14202 | 6.1 | build/sweep/ss_cold/300mvpp |
-| ss_cold | 400 | 101.736 | 101.736 | 15 | -22.89 | -22.89 | 14202 | 6.1 | build/sweep/ss_cold/400mvpp |
-| ff_cold | 50 | 12.654 | 12.654 | 60 | -69.17 | -81.11 | 15371 | 5.7 | build/sweep/ff_cold/50mvpp |
-| ff_cold | 200 | 50.617 | 50.617 | 60 | -51.68 | -68.74 | 15371 | 5.5 | build/sweep/ff_cold/200mvpp |
-| ff_cold | 300 | 75.925 | 75.926 | 60 | -45.19 | -72.36 | 15371 | 5.7 | build/sweep/ff_cold/300mvpp |
-| ff_cold | 400 | 101.234 | 101.234 | 60 | -41.60 | -74.22 | 15371 | 5.7 | build/sweep/ff_cold/400mvpp |
+| tt | 50 | 13.515 | 13.514 | 60 | -71.42 | -75.43 | 14707 | 5.4 | build/sweep/tt/50mvpp |
+| tt | 200 | 54.060 | 54.060 | 60 | -55.36 | -77.86 | 14707 | 5.9 | build/sweep/tt/200mvpp |
+| tt | 300 | 81.090 | 81.090 | 60 | -48.96 | -70.47 | 14707 | 5.6 | build/sweep/tt/300mvpp |
+| tt | 400 | 108.120 | 108.120 | 60 | -45.18 | -67.26 | 14707 | 4.9 | build/sweep/tt/400mvpp |
+| ss_hot | 50 | 12.915 | 12.914 | 60 | -70.71 | -76.65 | 13937 | 4.9 | build/sweep/ss_hot/50mvpp |
+| ss_hot | 200 | 51.659 | 51.659 | 60 | -60.71 | -71.54 | 13937 | 5.4 | build/sweep/ss_hot/200mvpp |
+| ss_hot | 300 | 77.488 | 77.488 | 60 | -53.92 | -69.11 | 13937 | 4.4 | build/sweep/ss_hot/300mvpp |
+| ss_hot | 400 | 103.318 | 103.318 | 60 | -48.06 | -57.76 | 13937 | 4.5 | build/sweep/ss_hot/400mvpp |
+| ss_cold | 50 | 12.683 | 12.682 | 60 | -70.74 | -75.57 | 14202 | 4.3 | build/sweep/ss_cold/50mvpp |
+| ss_cold | 200 | 50.731 | 50.731 | 60 | -55.31 | -66.81 | 14202 | 3.8 | build/sweep/ss_cold/200mvpp |
+| ss_cold | 300 | 76.097 | 76.096 | 15 | -44.67 | -44.67 | 14202 | 3.8 | build/sweep/ss_cold/300mvpp |
+| ss_cold | 400 | 101.462 | 101.462 | 15 | -22.32 | -22.32 | 14202 | 3.9 | build/sweep/ss_cold/400mvpp |
+| ff_cold | 50 | 13.995 | 13.996 | 60 | -69.81 | -76.87 | 15364 | 4.5 | build/sweep/ff_cold/50mvpp |
+| ff_cold | 200 | 55.981 | 55.981 | 60 | -50.77 | -79.86 | 15361 | 4.5 | build/sweep/ff_cold/200mvpp |
+| ff_cold | 300 | 83.972 | 83.972 | 60 | -45.06 | -73.36 | 15361 | 4.8 | build/sweep/ff_cold/300mvpp |
+| ff_cold | 400 | 111.962 | 111.962 | 60 | -41.66 | -74.60 | 15361 | 3.9 | build/sweep/ff_cold/400mvpp |
 
 ## Failures
 
-- ss_cold at 300 mVpp: transistors' largest bin off the harmonics at -45.80 dBc, not below -60 dBc
-- ss_cold at 400 mVpp: transistors' largest bin off the harmonics at -22.89 dBc, not below -60 dBc, above the largest amplitude of 300 mVpp
-- ss_hot at 400 mVpp: transistors' largest bin off the harmonics at -58.56 dBc, not below -60 dBc, above the largest amplitude of 300 mVpp
-- tt at 400 mVpp: transistors' largest bin off the harmonics at -56.58 dBc, not below -60 dBc, above the largest amplitude of 300 mVpp
-- ss_cold at 400 mVpp: the model's tone is 69.40 mVpp, -15.21 dB from its target
-- ff_cold at 400 mVpp: the model's tone is 321.55 mVpp, -1.90 dB from its target
+- ss_cold at 300 mVpp: transistors' largest bin off the harmonics at -44.67 dBc, not below -60 dBc
+- ss_cold at 400 mVpp: transistors' largest bin off the harmonics at -22.32 dBc, not below -60 dBc, above the largest amplitude of 300 mVpp
+- ss_hot at 400 mVpp: transistors' largest bin off the harmonics at -57.76 dBc, not below -60 dBc, above the largest amplitude of 300 mVpp
+- tt at 400 mVpp: the model's tone is 339.97 mVpp, -1.41 dB from its target
+- ss_cold at 400 mVpp: the model's tone is 66.27 mVpp, -15.61 dB from its target
+- ff_cold at 300 mVpp: the model's tone is 257.54 mVpp, -1.33 dB from its target
+- ff_cold at 400 mVpp: the model's tone is 295.69 mVpp, -2.62 dB from its target

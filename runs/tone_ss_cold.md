@@ -1,27 +1,27 @@
 # tone
 
-Made by `signoff sim signoff/locsine.toml tone --corner tt,ss_hot,ss_cold,ff_cold -j 4` on 2026-12-23 07:33 UTC, corner ss_cold. The search runs on the
+Made by `signoff sim signoff/locsine.toml tone --corner tt,ss_hot,ss_cold,ff_cold -j 4` on 2026-12-24 00:10 UTC, corner ss_cold. The search runs on the
 schematic core, the chosen code on the configured core (extracted where the configuration draws it).
 
 | run | code | mVpp | THD (dBc) | SFDR (dB) | time points | CPU minutes |
 |---|---|---|---|---|---|---|
-| search | 8 | 117.30 | -62.35 | 62.39 | 14220 | 4.8 |
-| search | 3 | 48.21 | -64.42 | 61.18 | 14220 | 4.4 |
-| search | 11 | 191.18 | -56.82 | 56.85 | 14220 | 5.2 |
-| search | 13 | 166.90 | -59.18 | 59.24 | 14220 | 5.4 |
-| search | 10 | 170.14 | -58.81 | 58.83 | 14220 | 4.8 |
-| search | 12 | 189.93 | -56.91 | 56.94 | 14220 | 4.7 |
-| final | 11 | 200.77 | -55.42 | 55.45 | 14202 | 6.4 |
+| search | 8 | 117.18 | -62.27 | 62.31 | 14220 | 4.9 |
+| search | 3 | 48.21 | -64.74 | 61.14 | 14220 | 3.8 |
+| search | 11 | 191.58 | -56.87 | 56.90 | 14220 | 3.7 |
+| search | 13 | 167.74 | -59.17 | 59.23 | 14220 | 3.5 |
+| search | 10 | 170.16 | -58.75 | 58.77 | 14220 | 3.6 |
+| search | 12 | 190.78 | -56.99 | 57.02 | 14220 | 3.5 |
+| final | 11 | 201.54 | -55.48 | 55.51 | 14202 | 4.6 |
 
 | figure | value |
 |---|---|
 | trim_code | 11 |
 | measurements | 6 |
-| untrimmed_error_db | -4.635 |
-| search_amplitude_error_db | -0.392 |
-| search_thd_db | -56.82 |
-| amplitude_error_db | 0.033 |
-| thd_db | -55.42 |
-| sfdr_db | 55.45 |
-| x_cm_mv | 1.06 |
-| y_cm_mv | 1.28 |
+| untrimmed_error_db | -4.643 |
+| search_amplitude_error_db | -0.374 |
+| search_thd_db | -56.87 |
+| amplitude_error_db | 0.067 |
+| thd_db | -55.48 |
+| sfdr_db | 55.51 |
+| x_cm_mv | 1.05 |
+| y_cm_mv | 1.27 |
